@@ -203,6 +203,14 @@ def t90(t, v, t_release, window, min_amplitude, tolerance=0.05):
     return float(rise - t_release)
 
 
+# AVERAGES
+
+def time_average(t, v):
+    """Mean of v over time by the trapezoid rule, for uneven time steps."""
+    t, v = _trace(t, v)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
 # SWEEP FIGURES
 
 def off_sign_steps(values):

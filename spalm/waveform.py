@@ -101,3 +101,29 @@ def window(data, t_start, t_stop=None):
         raise WaveformError(
             f"window {t_start:.6g} to {t_stop:.6g} holds fewer than two rows")
     return {name: values[keep] for name, values in data.items()}
+
+
+# OPERATING-POINT VALUES
+
+def read_values(path, names=None):
+    """Lines of 'name value' as a deck's echo writes them."""
+    path = Path(path)
+    values = {}
+    for number, fields in _split_lines(path):
+        if len(fields) != 2:
+            raise WaveformError(f"{path}: line {number} is not 'name value'")
+        name, field = fields
+        try:
+            value = float(field)
+        except ValueError:
+            raise WaveformError(f"{path}: line {number}: '{field}' for '{name}' is not a number") from None
+        if not np.isfinite(value):
+            raise WaveformError(f"{path}: line {number}: NaN or infinity for '{name}'")
+        if name in values:
+            raise WaveformError(f"{path}: '{name}' is given twice")
+        values[name] = value
+    if names is not None:
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise WaveformError(f"{path}: missing values: {', '.join(missing)}")
+    return values

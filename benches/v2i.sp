@@ -1,0 +1,52 @@
+v2i: DC transfer of the tune path with its bias
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 {vdd}
+vidd vdd vblock 0
+iref vdd ibias 100u
+rref vdd ibias 1meg
+
+* BLOCKS
+xbias vblock 0 ibias itail ibuf ifold_out vbm spalm_bias
+vifold ifold_out ifold 0
+xv2i vblock 0 vtune ifold itune spalm_v2i
+
+* TUNE INPUT
+vtune vtune_src 0 0.7
+rtune vtune_src vtune 1k
+
+* STAND-IN MIRROR DIODES
+vitail itail itail_d 0
+xtail itail_d itail_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vibuf ibuf ibuf_d 0
+xbuf ibuf_d ibuf_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vitune itune itune_d 0
+xmiller itune_d itune_d 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+.control
+set num_threads=1
+dc vtune 0.2 1.2 0.01
+
+* TRANSFER
+* Index 0 is vtune = 0.2 V, 50 is 0.7 V and 100 is 1.2 V.
+let tune = i(vitune)
+let fold = i(vifold)
+let native = fold - tune
+let itune_low_ua = tune[0]*1e6
+let itune_high_ua = tune[100]*1e6
+let drop = tune[0,90] - tune[10,100]
+let step_min_ua = vecmin(drop)*1e6
+let native_max_ua = vecmax(native)*1e6
+let native_margin_ua = vecmin(fold - native)*1e6
+print itune_low_ua itune_high_ua step_min_ua native_max_ua native_margin_ua
+
+* BIAS AT MID-BAND
+let itail_ua = i(vitail)[50]*1e6
+let ibuf_ua = i(vibuf)[50]*1e6
+let ifold_ua = fold[50]*1e6
+let vbm_v = v(vbm)[50]
+let vdd_minus_vbm_v = v(vdd)[50] - vbm_v
+let idd_ma = i(vidd)[50]*1e3
+print itail_ua ibuf_ua ifold_ua vbm_v vdd_minus_vbm_v idd_ma
+.endc
+.end
