@@ -8,14 +8,14 @@ setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
 
 # tune sweep at typical, schematic
-tune:
+tune: setup
 	signoff sim $(CONFIG) tune --corner tt
 
-startup:
+startup: setup
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
 # the measurement tests, then the whole sign-off run
-check: test signoff
+check: setup test signoff
 
 test:
 	$(PYTHON) -m pytest -q
@@ -25,7 +25,7 @@ signoff:
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # spalm_v2i DC transfer at each CI corner
-v2i-sweep:
+v2i-sweep: setup
 	for corner in $(CORNERS); do signoff sim $(CONFIG) v2i --corner $$corner || exit 1; done
 
 # tune-path noise referred to vtune, at typical (outside CI)

@@ -36,10 +36,24 @@ foreach label 02 03 04 05 06 07 08 09 10 11 12
   op
   let xcp_gm = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
   let miller_vth = @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[vth]
+  let itail = @m.xdut.xcore.xdt.msky130_fd_pr__nfet_01v8[id]
+  let itune = @m.xdut.xcore.xdm.msky130_fd_pr__nfet_01v8[id]
+  let ibuf = @m.xdut.xbuffer.xdiode.msky130_fd_pr__nfet_01v8[id]
+  let ifold = abs(@m.xdut.xbias.xpfold.msky130_fd_pr__pfet_01v8_lvt[id])
+  let xcp_tail = @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[id]
+  let miller_tail = @m.xdut.xcore.xmm.msky130_fd_pr__nfet_01v8[id]
+  let buffer_tail = @m.xdut.xbuffer.xtail.msky130_fd_pr__nfet_01v8[id]
   set name = op_{$label}.txt
   echo "vtune $&vt" > $name
   echo "xcp_gm $&xcp_gm" >> $name
   echo "miller_vth $&miller_vth" >> $name
+  echo "itail $&itail" >> $name
+  echo "itune $&itune" >> $name
+  echo "ibuf $&ibuf" >> $name
+  echo "ifold $&ifold" >> $name
+  echo "xcp_tail $&xcp_tail" >> $name
+  echo "miller_tail $&miller_tail" >> $name
+  echo "buffer_tail $&buffer_tail" >> $name
   destroy all
 
   * SMALL SIGNAL AT THE BAND ENDS

@@ -7,8 +7,7 @@ iref vdd ibias 100u
 rref vdd ibias 1meg
 
 * BLOCKS
-xbias vblock 0 ibias itail ibuf ifold_out vbm spalm_bias
-vifold ifold_out ifold 0
+xbias vblock 0 ibias itail ibuf ifold vbm spalm_bias
 xv2i vblock 0 vtune ifold itune spalm_v2i
 
 * TUNE INPUT
@@ -25,20 +24,19 @@ xmiller itune_d itune_d 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.
 
 .control
 set num_threads=1
+* ifold is read from its source device, so that nothing stands between the blocks
+save all @m.xbias.xpfold.msky130_fd_pr__pfet_01v8_lvt[id]
 dc vtune 0.2 1.2 0.01
 
 * TRANSFER
-* Index 0 is vtune = 0.2 V, 50 is 0.7 V and 100 is 1.2 V.
-let tune = i(vitune)
-let fold = i(vifold)
-let native = fold - tune
-let itune_low_ua = tune[0]*1e6
-let itune_high_ua = tune[100]*1e6
-let drop = tune[0,90] - tune[10,100]
-let step_min_ua = vecmin(drop)*1e6
-let native_max_ua = vecmax(native)*1e6
-let native_margin_ua = vecmin(fold - native)*1e6
-print itune_low_ua itune_high_ua step_min_ua native_max_ua native_margin_ua
+* Index 50 is vtune = 0.7 V. The post script reads transfer.dat.
+let itune = i(vitune)
+let ifold = abs(@m.xbias.xpfold.msky130_fd_pr__pfet_01v8_lvt[id])
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata transfer.dat itune ifold
+let fold = ifold
 
 * BIAS AT MID-BAND
 let itail_ua = i(vitail)[50]*1e6

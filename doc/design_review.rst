@@ -54,8 +54,9 @@ Review of the plan
      - misses phase_noise
      - Tune path sized from its floor (ifold 1.4 mA), budget -111, -108.5
        and -118 dBc/Hz for core, tune path and vbm.
-     - Partly: `make noise` runs .noise of the tune path at tt with
-       spalm_bias connected. The phase_noise row waits for the model.
+     - Partly: `make noise` at tt gives 19.9 nV/rtHz at vtune against
+       the 13 nV/rtHz budget (below). The phase_noise row waits for the
+       model.
    * - DR-5
      - With en low every mirror gate collapsed, so the noise-sized gates
        recharged slowly and the kick died before the tails conducted.
@@ -100,7 +101,9 @@ Second reading of the plan
      - An RC low-pass of kit devices, with its corner far below 1 MHz, in
        front of the ifold mirror gate. The tune-path .noise runs with
        spalm_bias connected.
-     - Partly: `make noise` at tt. The phase_noise row waits for the model.
+     - Covered now: `make noise` at tt, with spalm_bias connected. The
+       ibias diode adds 0.04 nV/rtHz at vtune. The phase_noise row waits
+       for the model.
    * - SR-2
      - t90 is taken against the run's own end amplitude, so a sample that
        never starts reads about 1 ns and passes.
@@ -109,7 +112,8 @@ Second reading of the plan
        vtune, and t90 fails unless the end amplitude is settled and at
        least 80% of that reference.
      - Covered now: the startup bench, and the pytest cases with a
-       decaying ring (tests/test_measure.py, tests/test_benches.py).
+       decaying ring (tests/test_measure.py, tests/test_benches.py). No
+       circuit simulation of a dead start was run.
    * - SR-3
      - The crossings vary res and cap only at tt, so ss with res and cap
        low (band bottom rises) and ff with res and cap high are never run.
@@ -118,3 +122,34 @@ Second reading of the plan
        cap high, to the crossings, at both ends of the tune range and for
        start-up.
      - Waits: the crossings run is not built yet (pending key crossings).
+
+Tune-path noise
+---------------
+
+`make noise` runs .noise of the whole IP at its operating point at tt with
+vtune at 0.7 V, taking the voltage at the Miller tail mirror's gate (which
+the Miller tail copies) and referring it to vtune. At 1 MHz, flicker
+included, the schematic gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - nV/rtHz at vtune
+   * - whole tune path, the IP's own devices
+     - 19.9
+   * - Miller tail mirror input device (of which flicker)
+     - 18.4 (13.7)
+   * - spalm_bias and spalm_v2i together
+     - 7.6
+   * - bench resistors (1 kohm on vtune, 1 Mohm on ibias), beside the figure
+     - 4.1
+   * - vbm, as a voltage, for its own sensitivity
+     - 3.0
+
+The plan's budget is 13 nV/rtHz, so the tune path misses it by 3.7 dB,
+almost all in the Miller mirror. A mirror's flicker current falls as 1/L at
+a given current, and lengthening that mirror from 0.5 um to 2 um took it
+from 47.8 to 18.4 nV/rtHz. Going further costs the Miller tail's headroom at
+slow_cold. The phase_noise row is judged on the model, which is not built,
+so this stands beside that row in signoff/pending.

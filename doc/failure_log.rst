@@ -62,3 +62,52 @@ Start-up deck read an unsaved vector
   The startup deck took the supply from v(vdd) after a `save` list that
   did not hold it, so the enable pulse could not be built. Fix: the supply
   is read from the source's own dc parameter.
+
+Band bottom too high at fast_hot
+  With an 8 nH tank coil the fast_hot band bottom was 2.473 GHz, above the
+  specification's 2.45 GHz, while slow_cold and tt had room. Cause: the
+  MIM corner (cap low) and the faster devices at fast_hot lift the whole
+  curve, and the Miller cell is weaker there (res low). Fix: the tank coil
+  went to 8.8 nH, which puts the fast_hot bottom at 2.405 GHz and keeps the
+  slow_cold top at 3.01 GHz.
+
+Miller pair in triode and lopsided at slow_cold
+  Lengthening the Miller tail mirror to 2 um (for flicker noise) raised its
+  output current by about 15%, because the 0.5 um mirror had been losing
+  current to its drain-voltage mismatch. At slow_cold and vtune = 0.2 V the
+  drain then fell below the gate peak less a threshold on one side (margin
+  -5 mV), that gate's top clipped, the gates' DC levels parted and the
+  waveform went lopsided. Fix: the mirror ratio went from 1:3 to 1:2.5,
+  which brought the margin back to +92 mV at slow_cold.
+
+Bias and V2I
+------------
+
+Native transconductor too strong at the bottom of the range
+  At L = 0.5 um the nfet_03v3_nvt passed 0.49 mA at vtune = 0.2 V (its
+  threshold is about -0.15 V at short L), which would have needed 1.9 mA of
+  ifold. Fix: L = 0.9 um, the longest binned length, which brings it to
+  about 0.2 mA.
+
+Fixed ifold missed the range at the resistor corners
+  ifold as a plain 14x copy of ibias left 24% of the full itune at
+  vtune = 1.2 V at slow_cold and 1.5% at fast_hot, because the resistor
+  corner moves the native's current. Fix: ifold is set by a replica of the
+  degenerated native, which gives 7.1%, 11.6% and 16.7%.
+
+Replica native in triode at slow_cold
+  A plain lvt diode on the replica's drain left it at 0.46 V, because the
+  lvt threshold spans 0.21 to 0.67 V over the corners. Fix: a
+  weak-inversion lvt level shift lifts the drain to about 1.0 V.
+
+Common-gate device out of its window
+  The common-gate device's gate from a plain divider put the fold node
+  outside its working window at some corners, from the same lvt threshold
+  spread. Fix: a level-shift diode at the device's own current density.
+  Its flicker then added 3.1 nV/rtHz at vtune through the fold node's
+  conductance, fixed by a 2 Mohm and 16 pF filter (0.36 nV/rtHz).
+
+Common-gate device near triode
+  At 200 um the common-gate device ran near triode and pushed the native
+  into triode at vtune = 1.2 V, so the replica tracking was off by up to
+  4.5%. Fix: 800 um, saturated at mid-band with 0.12 V of overdrive.

@@ -11,6 +11,8 @@ from spalm.waveform import WaveformError, read_values, read_waveform, window
 LABELS = ("02", "03", "04", "05", "06", "07", "08", "09", "10", "11", "12")
 BAND_ENDS = ("02", "12")
 COLUMNS = ("tank", "out", "idd", "gp", "gn", "dp", "dn", "ms")
+BIAS = ("itail", "itune", "ibuf", "ifold", "xcp_tail", "miller_tail", "buffer_tail")
+MID = "07"
 SETTLE = 10e-9          # the limit cycle is measured from here to the end
 MIN_OUTPUT = 0.01       # V peak differential at the buffer, below which a point is silent
 MIN_CYCLES = 20
@@ -18,12 +20,13 @@ MIN_CYCLES = 20
 
 def measure_point(folder, label, vdd):
     data = window(read_waveform(folder / f"tune_{label}.dat", COLUMNS), SETTLE)
-    values = read_values(folder / f"op_{label}.txt", ("vtune", "xcp_gm", "miller_vth"))
+    values = read_values(folder / f"op_{label}.txt", ("vtune", "xcp_gm", "miller_vth") + BIAS)
     t = data["time"]
     point = {
         "label": label,
         "vtune": values["vtune"],
         "xcp_gm": values["xcp_gm"],
+        "bias": {name: values[name] for name in BIAS},
         "power": vdd * measure.time_average(t, data["idd"]),
         "silent": measure.is_silent(t, data["out"], MIN_OUTPUT, MIN_CYCLES),
     }
@@ -67,6 +70,12 @@ def summarize(points):
     for point in points:
         if not point["silent"]:
             figures.append((f"miller_margin_mv_{point['label']}", 1e3 * point["margin"]))
+    for point in points:
+        if point["label"] == MID:
+            figures += [(f"{name}_ua", 1e6 * value) for name, value in point["bias"].items()]
+        elif point["label"] in BAND_ENDS:
+            figures += [(f"{name}_ua_{point['label']}", 1e6 * point["bias"][name])
+                        for name in ("itune", "miller_tail")]
     for point in points:
         if "small_signal" in point:
             figures.append((f"loaded_q_{point['label']}", point["small_signal"]["q"]))

@@ -53,9 +53,13 @@ def test_read_values_missing_file(tmp_path):
 
 # TUNE SUMMARY
 
+BIAS = {"itail": 1e-4, "itune": 7e-4, "ibuf": 1e-4, "ifold": 1.6e-3, "xcp_tail": 2.5e-3,
+        "miller_tail": 1.75e-3, "buffer_tail": 3e-3}
+
+
 def point(label, frequency, vout, power, silent=False):
     return {"label": label, "vtune": int(label) / 10, "frequency": frequency, "vout": vout,
-            "power": power, "silent": silent, "margin": 0.1}
+            "power": power, "silent": silent, "margin": 0.1, "bias": BIAS}
 
 
 def figures_of(points):
@@ -107,8 +111,9 @@ def tune_folder(tmp_path, frequencies, amplitude=0.07):
             "ms": np.full(t.size, 0.5),
         }
         write_columns(tmp_path / f"tune_{label}.dat", columns)
+        bias = "".join(f"{name} {value}\n" for name, value in BIAS.items())
         (tmp_path / f"op_{label}.txt").write_text(
-            f"vtune {int(label) / 10}\nxcp_gm 0.016\nmiller_vth 0.75\n")
+            f"vtune {int(label) / 10}\nxcp_gm 0.016\nmiller_vth 0.75\n" + bias)
     frequency = np.linspace(1.5e9, 4.5e9, 401)
     omega = 2 * np.pi * frequency
     for label in tune.BAND_ENDS:
@@ -133,6 +138,8 @@ def test_tune_main_on_known_waveforms(tmp_path, monkeypatch, capsys):
     assert float(lines["miller_margin_mv_07"]) == pytest.approx(450, abs=3)
     # G = 4 mS less the net -4 mS, so loss 4 mS and loop gain 2
     assert float(lines["loop_gain_02"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(lines["ifold_ua"]) == pytest.approx(1600)
+    assert float(lines["miller_tail_ua_12"]) == pytest.approx(1750)
 
 
 def test_tune_main_fails_on_a_missing_point(tmp_path, monkeypatch, capsys):
