@@ -21,7 +21,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; signoff run -v $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # spalm_v2i DC transfer at each CI corner

@@ -126,9 +126,10 @@ Second reading of the plan
 Tune-path noise
 ---------------
 
-`make noise` runs .noise of the whole IP at its operating point at tt with
-vtune at 0.7 V, taking the voltage at the Miller tail mirror's gate (which
-the Miller tail copies) and referring it to vtune. At 1 MHz, flicker
+`make noise` (run at commit 80fe57d) runs .noise of the whole IP at its
+operating point at tt with vtune at 0.7 V, taking the voltage at the Miller
+tail mirror's gate (which the Miller tail copies) and referring it to
+vtune. At 1 MHz, flicker
 included, the schematic gives:
 
 .. list-table::

@@ -26,7 +26,7 @@ The pins of the top level are vdd, vss, ibias (100 uA sunk), en (high enables), 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from the CI run of commit 73096e7 (`.ci/run` on a clean clone, `signoff run signoff/spalm.toml`, report in build/signoff/spalm/). Rows are the specification's; v2i_monotonic and v2i_headroom are the project's own.
+Every figure below is from the schematic (no layout is drawn yet) and comes from the CI run of commit 80fe57d (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/spalm.toml`, report in build/signoff/spalm/). Rows are the specification's; v2i_monotonic and v2i_headroom are the project's own.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -56,7 +56,17 @@ The DC sweep of spalm_bias and spalm_v2i (`make v2i-sweep`, schematic, the same 
 | slow_cold | 1201 | 86 | 88.6 | 1407 | 97.6 |
 | fast_hot | 1547 | 259 | 111.8 | 1967 | 104.1 |
 
-The tune-path noise referred to vtune at 1 MHz (`make noise`, schematic at tt, flicker included, bench resistors excluded) is 19.9 nV/rtHz against the plan's budget of 13 nV/rtHz. Most of it is the Miller tail mirror's input device. The figures are in doc/design_review.rst.
+The bias currents at vtune = 0.7 V, from the operating point of the same run's tune bench (schematic, en high):
+
+| Corner | itail | ibuf | ifold | itune | XCP tail | Miller tail | buffer tail |
+|---|---|---|---|---|---|---|---|
+| tt | 101.2 | 101.6 | 1679 | 809 | 2563 | 1961 | 2991 |
+| slow_cold | 97.6 | 98.0 | 1418 | 690 | 2461 | 1668 | 2821 |
+| fast_hot | 104.1 | 104.5 | 1974 | 936 | 2643 | 2264 | 3129 |
+
+All in uA. The Miller tail runs from 3387 uA at vtune = 0.2 V to 398 uA at 1.2 V at tt.
+
+The tune-path noise referred to vtune at 1 MHz (`make noise` at commit 80fe57d, schematic at tt, flicker included, bench resistors excluded) is 19.9 nV/rtHz against the plan's budget of 13 nV/rtHz. Most of it is the Miller tail mirror's input device. The figures are in doc/design_review.rst.
 
 ## Running it
 
@@ -67,7 +77,7 @@ make tune     # installs the Python packages, then the tune sweep at typical
 make check    # installs, then the pytest cases and the whole sign-off run (what .ci/run calls)
 ```
 
-`make startup` runs the start-up bench at typical, `make v2i-sweep` the V2I transfer at the three CI corners, and `make noise` the tune-path .noise at typical. `make check` took 352 s on this 8-core machine in the CI run above.
+`make startup` runs the start-up bench at typical, `make v2i-sweep` the V2I transfer at the three CI corners, and `make noise` the tune-path .noise at typical. `make check` took 419 s on this 8-core machine in the CI run above, against an aim of 30 minutes.
 
 The tools needed are ngspice 45, the SKY130A kit under $PDK_ROOT, Python 3.11 with numpy and pytest (installed by `make setup`), GNU make and patch (installed by .ci/run), and `signoff`, the project's sign-off command. The specification names numpy and scipy for the measurements; the code so far needs numpy only, so scipy is not installed.
 
