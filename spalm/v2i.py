@@ -29,7 +29,9 @@ def transfer_figures(vtune, itune, ifold):
     return [
         ("itune_low_ua", 1e6 * itune[0]),
         ("itune_high_ua", 1e6 * itune[-1]),
-        ("step_min_ua", 1e6 * float(np.min(itune[:-points] - itune[points:]))),
+        # every 0.1 V interval, the sweep taken from each of its start offsets
+        ("step_min_ua", 1e6 * min(measure.smallest_step(itune[offset::points], -1)
+                                  for offset in range(points) if offset + points < itune.size)),
         ("native_max_ua", 1e6 * float(np.max(native))),
         ("native_margin_ua", 1e6 * float(np.min(ifold - native))),
     ]
