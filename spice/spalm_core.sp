@@ -1,7 +1,8 @@
 .subckt spalm_core vdd vss tp tn lp ln en vbm itail itune
 
 * CROSS-COUPLED PAIR
-* gm about 16 mS a side at 1.25 mA, a loop gain near 2 at the slow_cold band top
+* gm about 19 mS a side at 1.28 mA (tt), a small-signal loop gain of 2.5 at the
+* slow_cold band top
 xm1 tp tn xs vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
 xm2 tn tp xs vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
 
