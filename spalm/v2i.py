@@ -33,7 +33,8 @@ def transfer_figures(vtune, itune, ifold):
         ("step_min_ua", 1e6 * min(measure.smallest_step(itune[offset::points], -1)
                                   for offset in range(points) if offset + points < itune.size)),
         ("native_max_ua", 1e6 * float(np.max(native))),
-        ("native_margin_ua", 1e6 * float(np.min(ifold - native))),
+        # ifold less the native is what the common-gate device passes on
+        ("native_margin_ua", 1e6 * float(np.min(itune))),
     ]
 
 
