@@ -1,8 +1,10 @@
 Failure log
 ===========
 
-Each design failure met on the way, with its cause and fix. Figures are
-schematic simulations at the corner named.
+Each design failure met on the way, with its cause and fix. Figures come
+from the schematic simulations (scratch decks and `signoff sim` runs) made
+while designing, at the corner named. They describe the design as it was
+then, and the README holds the current figures.
 
 Core and tank
 -------------

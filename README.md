@@ -26,7 +26,7 @@ The pins of the top level are vdd, vss, ibias (100 uA sunk), en (high enables), 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from the CI run of commit 80fe57d (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/spalm.toml`, report in build/signoff/spalm/). Rows are the specification's; v2i_monotonic and v2i_headroom are the project's own.
+Every figure below is from the schematic (no layout is drawn yet) and comes from the CI run of commit 0e74f75 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/spalm.toml`, report in build/signoff/spalm/). Rows are the specification's; v2i_monotonic and v2i_headroom are the project's own.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -41,8 +41,8 @@ Every figure below is from the schematic (no layout is drawn yet) and comes from
 | startup_mismatch, slowest of 20 samples at tt (ns) | at most 50 | 1.98 | | | met |
 | phase_noise (dBc/Hz) | at most -105 | | | | open: the model is not built |
 | model_agreement (%) | at most 1.5 | | | | open: the model is not built |
-| v2i_monotonic, smallest itune fall per 0.1 V (uA) | at least 10 | 101.7 | 88.6 | 111.8 | met |
-| v2i_headroom, ifold less the native's peak (uA) | at least 20 | 159.3 | 85.8 | 259.1 | met |
+| v2i_monotonic, smallest itune fall per 0.1 V (uA) | at least 10 | 111.5 | 96.8 | 121.9 | met |
+| v2i_headroom, ifold less the native's peak (uA) | at least 20 | 161.8 | 88.0 | 263.2 | met |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). Of the stretch rows, the 2.40 GHz band bottom is missed at fast_hot (2.405 GHz) and the 2.60 GHz band top is met at every corner. Everything not met is listed in signoff/pending, which CI prints.
 
@@ -52,9 +52,9 @@ The DC sweep of spalm_bias and spalm_v2i (`make v2i-sweep`, schematic, the same 
 
 | Corner | itune at 0.2 V (uA) | itune at 1.2 V (uA) | smallest fall per 0.1 V (uA) | ifold (uA) | itail, ibuf (uA) |
 |---|---|---|---|---|---|
-| tt | 1378 | 159 | 101.7 | 1671 | 101.2 |
-| slow_cold | 1201 | 86 | 88.6 | 1407 | 97.6 |
-| fast_hot | 1547 | 259 | 111.8 | 1967 | 104.1 |
+| tt | 1421 | 162 | 111.5 | 1679 | 101.2, 101.6 |
+| slow_cold | 1244 | 88 | 96.8 | 1418 | 97.6, 98.0 |
+| fast_hot | 1602 | 263 | 121.9 | 1974 | 104.1, 104.5 |
 
 The bias currents at vtune = 0.7 V, from the operating point of the same run's tune bench (schematic, en high):
 
@@ -77,7 +77,7 @@ make tune     # installs the Python packages, then the tune sweep at typical
 make check    # installs, then the pytest cases and the whole sign-off run (what .ci/run calls)
 ```
 
-`make startup` runs the start-up bench at typical, `make v2i-sweep` the V2I transfer at the three CI corners, and `make noise` the tune-path .noise at typical. `make check` took 419 s on this 8-core machine in the CI run above, against an aim of 30 minutes.
+`make startup` runs the start-up bench at typical, `make v2i-sweep` the V2I transfer at the three CI corners, and `make noise` the tune-path .noise at typical. `make check` took 507 s on this 8-core machine in the CI run above, against an aim of 30 minutes.
 
 The tools needed are ngspice 45, the SKY130A kit under $PDK_ROOT, Python 3.11 with numpy and pytest (installed by `make setup`), GNU make and patch (installed by .ci/run), and `signoff`, the project's sign-off command. The specification names numpy and scipy for the measurements; the code so far needs numpy only, so scipy is not installed.
 
