@@ -17,16 +17,30 @@ rloadn outn 0 50
 * Small-signal probe of the tank, idle in the transients
 iprobe tn tp dc 0 ac 1
 
-* Each point starts from a 0.4 V differential step on the tank, which rings
-* into the limit cycle within a few nanoseconds.
-.ic v(tp)={vdd+0.2} v(tn)={vdd-0.2}
+* Each point starts from its own operating point with a 1 mA kick across the
+* tank. The Miller coupling capacitors then hold their bias from the start, so
+* the point has settled long before the measured window.
+ikick tn tp dc 0 pulse(0 1m 0.1n 10p 10p 0.5n 1)
+
+* TAIL SATURATION
+* One finger of each tail's output device, as drawn in spalm_core, copies its
+* terminal voltages through the sources below, so its operating point gives the
+* Vdsat that the extracted core cannot report.
+emg mgate 0 xdut.itune 0 1
+ems msource 0 xdut.xcore.mms 0 1
+emd mdrain 0 xdut.xcore.mt 0 1
+xmreplica mdrain mgate msource 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+exg xgate 0 xdut.xcore.xg 0 1
+exs xsource 0 xdut.xcore.mts 0 1
+exd xdrain 0 xdut.xcore.xs 0 1
+xxreplica xdrain xgate xsource 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save tp tn outp outn vdd#branch vtune xdut.xcore.gp xdut.xcore.gn xdut.xcore.dp xdut.xcore.dn xdut.xcore.ms
+let supply = @vdd[dc]
 
 foreach label 02 03 04 05 06 07 08 09 10 11 12
   let vt = $label / 10
@@ -34,19 +48,18 @@ foreach label 02 03 04 05 06 07 08 09 10 11 12
 
   * OPERATING POINT
   op
-  let xcp_gm = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
-  let miller_vth = @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[vth]
-  let itail = @m.xdut.xcore.xdt.msky130_fd_pr__nfet_01v8[id]
-  let itune = @m.xdut.xcore.xdm.msky130_fd_pr__nfet_01v8[id]
-  let ibuf = @m.xdut.xbuffer.xdiode.msky130_fd_pr__nfet_01v8[id]
+  let itail = abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8_lvt[id])
+  let ibuf = abs(@m.xdut.xbias.xpbuf.msky130_fd_pr__pfet_01v8_lvt[id])
   let ifold = abs(@m.xdut.xbias.xpfold.msky130_fd_pr__pfet_01v8_lvt[id])
-  let xcp_tail = @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[id]
-  let miller_tail = @m.xdut.xcore.xmm.msky130_fd_pr__nfet_01v8[id]
+  let itune = abs(@m.xdut.xv2i.xpcg.msky130_fd_pr__pfet_01v8_lvt[id])
+  let xcp_tail = -(@r.xdut.xtank.ra[i] + @r.xdut.xtank.rb[i])
+  let miller_tail = -(@r.xdut.xmiller.ra[i] + @r.xdut.xmiller.rb[i])
   let buffer_tail = @m.xdut.xbuffer.xtail.msky130_fd_pr__nfet_01v8[id]
+  let miller_vdsat = @m.xmreplica.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let xcp_vdsat = @m.xxreplica.msky130_fd_pr__nfet_01v8[vdsat]
+  let coil_r = @r.xdut.xtank.ra[resistance] + @r.xdut.xtank.rb[resistance]
   set name = op_{$label}.txt
   echo "vtune $&vt" > $name
-  echo "xcp_gm $&xcp_gm" >> $name
-  echo "miller_vth $&miller_vth" >> $name
   echo "itail $&itail" >> $name
   echo "itune $&itune" >> $name
   echo "ibuf $&ibuf" >> $name
@@ -54,10 +67,19 @@ foreach label 02 03 04 05 06 07 08 09 10 11 12
   echo "xcp_tail $&xcp_tail" >> $name
   echo "miller_tail $&miller_tail" >> $name
   echo "buffer_tail $&buffer_tail" >> $name
+  echo "miller_vdsat $&miller_vdsat" >> $name
+  echo "xcp_vdsat $&xcp_vdsat" >> $name
+  echo "coil_r $&coil_r" >> $name
   destroy all
 
   * SMALL SIGNAL AT THE BAND ENDS
+  * At 1 MHz the Miller cell and the buffer sit behind capacitors, so the
+  * tank's conductance there is the coil's less the pair's.
   if $label = 2 or $label = 12
+    ac lin 1 1e6 1e6
+    let y_low = real(1 / (v(tp) - v(tn)))
+    echo "y_low $&y_low" >> $name
+    destroy all
     ac lin 401 1.5g 4.5g
     let zdiff = v(tp) - v(tn)
     let yre = real(1 / zdiff)
@@ -67,18 +89,59 @@ foreach label 02 03 04 05 06 07 08 09 10 11 12
   end
 
   * LIMIT CYCLE
+  save tp tn outp outn vdd en vdd#branch xdut.xcore.gp xdut.xcore.gn xdut.xcore.dp xdut.xcore.dn xdut.xcore.ms xdut.xcore.mt xdut.xcore.mms xdut.xcore.xs xdut.xcore.xg xdut.xcore.mts xdut.xcore.dts xdut.xcore.dms xdut.itail xdut.itune xdut.xbuffer.dp xdut.xbuffer.dn xdut.xbuffer.sp xdut.xbuffer.sn xdut.xbuffer.tail xdut.xbuffer.leg xdut.ibuf
   tran 2p 30n 0 2p
   let tank = v(tp) - v(tn)
   let out = v(outp) - v(outn)
   let idd = -i(vdd)
-  let gp = v(xdut.xcore.gp)
-  let gn = v(xdut.xcore.gn)
-  let dp = v(xdut.xcore.dp)
-  let dn = v(xdut.xcore.dn)
-  let ms = v(xdut.xcore.ms)
-  wrdata tune_{$label}.dat tank out idd gp gn dp dn ms
+  wrdata tune_{$label}.dat tank out idd
+
+  * DEVICE VOLTAGES over the last 2500 steps (5 ns)
+  let last = length(time) - 1
+  let first = last - 2500
+  let window = time[first,last]
+  let tp_ = v(tp)[first,last]
+  let tn_ = v(tn)[first,last]
+  let vdd_ = v(vdd)[first,last]
+  let en_ = v(en)[first,last]
+  let gp = v(xdut.xcore.gp)[first,last]
+  let gn = v(xdut.xcore.gn)[first,last]
+  let dp = v(xdut.xcore.dp)[first,last]
+  let dn = v(xdut.xcore.dn)[first,last]
+  let ms = v(xdut.xcore.ms)[first,last]
+  let mt = v(xdut.xcore.mt)[first,last]
+  let mms = v(xdut.xcore.mms)[first,last]
+  let xs = v(xdut.xcore.xs)[first,last]
+  let xg = v(xdut.xcore.xg)[first,last]
+  let mts = v(xdut.xcore.mts)[first,last]
+  let dts = v(xdut.xcore.dts)[first,last]
+  let dms = v(xdut.xcore.dms)[first,last]
+  let itail = v(xdut.itail)[first,last]
+  let itune = v(xdut.itune)[first,last]
+  let bdp = v(xdut.xbuffer.dp)[first,last]
+  let bdn = v(xdut.xbuffer.dn)[first,last]
+  let bsp = v(xdut.xbuffer.sp)[first,last]
+  let bsn = v(xdut.xbuffer.sn)[first,last]
+  let btail = v(xdut.xbuffer.tail)[first,last]
+  let bleg = v(xdut.xbuffer.leg)[first,last]
+  let ibuf = v(xdut.ibuf)[first,last]
+  settype time window
+  setscale window
+  wrdata stress_{$label}.dat tp_ tn_ vdd_ en_ gp gn dp dn ms mt mms xs xg mts dts dms itail itune bdp bdn bsp bsn btail bleg ibuf
   destroy all
 end
+
+* ENABLE LOW
+* The bias, the V2I and the filtered mirror gates stay on, so that release
+* takes nanoseconds. The idle current comes from a transient, since a failed
+* operating point would silently become one.
+alter ven dc = 0
+alter vtune dc = 0.7
+save vdd#branch tp tn
+tran 10p 20n 0 10p
+let idd = -i(vdd)
+let tank = v(tp) - v(tn)
+wrdata disabled.dat idd tank
 .endc
 
 .end

@@ -7,7 +7,7 @@ class MeasureError(ValueError):
 
 # INPUT CHECKS
 
-def _vector(values, what):
+def check_vector(values, what):
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
@@ -19,9 +19,9 @@ def _vector(values, what):
     return array
 
 
-def _trace(t, v):
-    t = _vector(t, "time")
-    v = _vector(v, "signal")
+def check_trace(t, v):
+    t = check_vector(t, "time")
+    v = check_vector(v, "signal")
     if t.size != v.size:
         raise MeasureError(f"time has {t.size} samples but the signal has {v.size}")
     if t.size < 2:
@@ -31,14 +31,14 @@ def _trace(t, v):
     return t, v
 
 
-def _sequence(values):
-    values = _vector(values, "values")
+def check_sequence(values):
+    values = check_vector(values, "values")
     if values.size < 2:
         raise MeasureError(f"{values.size} values, at least two are needed")
     return values
 
 
-def _scalar(value, what, minimum=None, above=None, below=None):
+def check_scalar(value, what, minimum=None, above=None, below=None):
     try:
         value = float(value)
     except (TypeError, ValueError):
@@ -57,16 +57,16 @@ def _scalar(value, what, minimum=None, above=None, below=None):
 # CROSSINGS
 
 def rising_crossings(t, v, level=0.0, hysteresis=0.0):
-    t, v = _trace(t, v)
-    level = _scalar(level, "level")
-    hysteresis = _scalar(hysteresis, "hysteresis", minimum=0.0)
+    t, v = check_trace(t, v)
+    level = check_scalar(level, "level")
+    hysteresis = check_scalar(hysteresis, "hysteresis", minimum=0.0)
     return _rising(t, v, level, hysteresis)
 
 
 def falling_crossings(t, v, level=0.0, hysteresis=0.0):
-    t, v = _trace(t, v)
-    level = _scalar(level, "level")
-    hysteresis = _scalar(hysteresis, "hysteresis", minimum=0.0)
+    t, v = check_trace(t, v)
+    level = check_scalar(level, "level")
+    hysteresis = check_scalar(hysteresis, "hysteresis", minimum=0.0)
     return _rising(t, -v, -level, hysteresis)
 
 
@@ -100,6 +100,36 @@ def frequency(t, v, level=0.0, hysteresis=0.0):
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
+def settled_frequency(t, v, max_drift, hysteresis=0.0):
+    """Mean frequency from the rising zero crossings, with its drift.
+
+    The drift is the second half's frequency less the first half's, as a
+    share of the mean, with the halves split at the middle of the trace."""
+    t, v = check_trace(t, v)
+    max_drift = check_scalar(max_drift, "max_drift", above=0.0)
+    hysteresis = check_scalar(hysteresis, "hysteresis", minimum=0.0)
+
+    crossings = _rising(t, v, 0.0, hysteresis)
+    middle = 0.5 * (t[0] + t[-1])
+    halves = {"first": crossings[crossings <= middle], "second": crossings[crossings > middle]}
+    rates = {}
+    for name, half in halves.items():
+        if half.size < 3:
+            raise MeasureError(
+                f"{half.size} rising crossings in the {name} half of the trace, "
+                "at least three are needed")
+        rates[name] = (half.size - 1) / (half[-1] - half[0])
+
+    mean = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    drift = (rates["second"] - rates["first"]) / mean
+    if abs(drift) > max_drift:
+        raise MeasureError(
+            f"not settled: the frequency moved from {rates['first'] / 1e9:.6g} GHz in the first "
+            f"half to {rates['second'] / 1e9:.6g} GHz in the second ({drift:+.3%}, "
+            f"limit {max_drift:.3%})")
+    return float(mean), float(drift)
+
+
 def cycle_amplitudes(t, v, level=0.0, hysteresis=0.0):
     crossings = rising_crossings(t, v, level, hysteresis)
     if crossings.size < 3:
@@ -121,7 +151,7 @@ def peak_amplitude(t, v, level=0.0, hysteresis=0.0):
 # ENVELOPE AND START-UP
 
 def envelope(t, v):
-    t, v = _trace(t, v)
+    t, v = check_trace(t, v)
     crossings = _zero_crossings(t, v)
     if crossings.size == 0:
         raise MeasureError("the signal has no zero crossing")
@@ -138,9 +168,9 @@ def _half_cycle_peaks(t, v, crossings):
 
 
 def settled_amplitude(t_env, a_env, window, tolerance=0.05):
-    t_env, a_env = _trace(t_env, a_env)
-    window = _scalar(window, "window", above=0.0)
-    tolerance = _scalar(tolerance, "tolerance", above=0.0, below=1.0)
+    t_env, a_env = check_trace(t_env, a_env)
+    window = check_scalar(window, "window", above=0.0)
+    tolerance = check_scalar(tolerance, "tolerance", above=0.0, below=1.0)
 
     end = t_env[-1]
     last = a_env[t_env > end - window]
@@ -167,14 +197,40 @@ def settled_amplitude(t_env, a_env, window, tolerance=0.05):
     return amplitude
 
 
-def t90(t, v, t_release, window, min_amplitude, tolerance=0.05):
-    t, v = _trace(t, v)
-    t_release = _scalar(t_release, "t_release")
-    window = _scalar(window, "window", above=0.0)
-    min_amplitude = _scalar(min_amplitude, "min_amplitude", minimum=0.0)
+def quiet_until(t, v, t_release, limit):
+    """Largest |v| up to t_release, which must stay below limit."""
+    t, v = check_trace(t, v)
+    t_release = check_scalar(t_release, "t_release")
+    limit = check_scalar(limit, "limit", above=0.0)
     if not t[0] <= t_release <= t[-1]:
         raise MeasureError(
             f"t_release {t_release:.4g} s lies outside the data ({t[0]:.4g} to {t[-1]:.4g} s)")
+
+    before = np.flatnonzero(t <= t_release)
+    if before.size < 2:
+        raise MeasureError(
+            f"{before.size} samples up to t_release {t_release:.4g} s, at least two are needed")
+    k = before[np.argmax(np.abs(v[before]))]
+    largest = float(abs(v[k]))
+    if largest >= limit:
+        raise MeasureError(
+            f"not quiet before release: |signal| reaches {largest:.4g} V at {t[k]:.4g} s, "
+            f"before t_release {t_release:.4g} s (limit {limit:.4g} V)")
+    return largest
+
+
+def t90(t, v, t_release, window, min_amplitude, tolerance=0.05):
+    t, v = check_trace(t, v)
+    t_release = check_scalar(t_release, "t_release")
+    window = check_scalar(window, "window", above=0.0)
+    min_amplitude = check_scalar(min_amplitude, "min_amplitude", minimum=0.0)
+    if not t[0] <= t_release <= t[-1]:
+        raise MeasureError(
+            f"t_release {t_release:.4g} s lies outside the data ({t[0]:.4g} to {t[-1]:.4g} s)")
+    if t[-1] - t_release < 2 * window:
+        raise MeasureError(
+            f"{t[-1] - t_release:.4g} s of data after t_release, "
+            f"at least two windows of {window:.4g} s are needed")
 
     # Check the end amplitude before settling, because a dead kick leaves a
     # settled numerical residue that would otherwise give a t90 near zero.
@@ -195,7 +251,9 @@ def t90(t, v, t_release, window, min_amplitude, tolerance=0.05):
     threshold = 0.9 * amplitude
     low = np.flatnonzero((t_env >= t_release) & (a_env < threshold))
     if low.size == 0:
-        return 0.0
+        raise MeasureError(
+            "not quiet before release: the envelope stays above 90% of its end amplitude "
+            "from t_release on, so the oscillator was already running")
     k = low[-1]
     if k == a_env.size - 1:
         raise MeasureError("not settled: the envelope ends below 90% of its end amplitude")
@@ -207,14 +265,14 @@ def t90(t, v, t_release, window, min_amplitude, tolerance=0.05):
 
 def time_average(t, v):
     """Mean of v over time by the trapezoid rule, for uneven time steps."""
-    t, v = _trace(t, v)
+    t, v = check_trace(t, v)
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
 # SWEEP FIGURES
 
 def off_sign_steps(values):
-    values = _sequence(values)
+    values = check_sequence(values)
     steps = np.diff(values)
     direction = np.sign(values[-1] - values[0])
     if direction == 0:
@@ -223,14 +281,14 @@ def off_sign_steps(values):
 
 
 def smallest_step(values, direction):
-    values = _sequence(values)
+    values = check_sequence(values)
     if isinstance(direction, bool) or not np.isscalar(direction) or direction not in (1, -1):
         raise MeasureError(f"direction must be +1 or -1, got {direction!r}")
     return float(np.min(direction * np.diff(values)))
 
 
 def band(frequencies):
-    frequencies = _vector(frequencies, "frequencies")
+    frequencies = check_vector(frequencies, "frequencies")
     if frequencies.size == 0:
         raise MeasureError("no frequencies")
     if np.any(frequencies <= 0):
@@ -243,13 +301,13 @@ def band(frequencies):
 # SILENCE
 
 def is_silent(t, v, min_amplitude, min_cycles, decay_tolerance=0.2):
-    t, v = _trace(t, v)
-    min_amplitude = _scalar(min_amplitude, "min_amplitude", above=0.0)
-    cycles = _scalar(min_cycles, "min_cycles", minimum=1.0)
+    t, v = check_trace(t, v)
+    min_amplitude = check_scalar(min_amplitude, "min_amplitude", above=0.0)
+    cycles = check_scalar(min_cycles, "min_cycles", minimum=1.0)
     if cycles != int(cycles):
         raise MeasureError(f"min_cycles must be a whole number, got {min_cycles!r}")
     min_cycles = int(cycles)
-    decay_tolerance = _scalar(decay_tolerance, "decay_tolerance", minimum=0.0, below=1.0)
+    decay_tolerance = check_scalar(decay_tolerance, "decay_tolerance", minimum=0.0, below=1.0)
 
     crossings = _rising(t, v, 0.0, min_amplitude / 2)
     if crossings.size < max(min_cycles, 3):

@@ -1,6 +1,11 @@
+from collections.abc import Mapping
+
 import numpy as np
 
-from spalm.measure import MeasureError, _rising, _scalar, _trace, _vector
+from spalm.measure import (MeasureError, check_scalar, check_trace, check_vector,
+                           rising_crossings)
+
+GROUND = "0"
 
 
 # SMALL-SIGNAL TANK
@@ -10,8 +15,8 @@ def resonance(frequency, conductance, susceptance, near=None):
 
     Returns the frequency where B rises through zero (the one closest to
     `near` when there are several), with G there and dB/df."""
-    frequency, conductance = _trace(frequency, conductance)
-    susceptance = _vector(susceptance, "susceptance")
+    frequency, conductance = check_trace(frequency, conductance)
+    susceptance = check_vector(susceptance, "susceptance")
     if susceptance.size != frequency.size:
         raise MeasureError(
             f"frequency has {frequency.size} points but the susceptance has {susceptance.size}")
@@ -22,7 +27,7 @@ def resonance(frequency, conductance, susceptance, near=None):
     if near is None:
         k = rising[0]
     else:
-        near = _scalar(near, "near", above=0.0)
+        near = check_scalar(near, "near", above=0.0)
         centres = 0.5 * (frequency[rising] + frequency[rising + 1])
         k = rising[np.argmin(np.abs(centres - near))]
 
@@ -33,14 +38,30 @@ def resonance(frequency, conductance, susceptance, near=None):
     return float(f0), float(g0), float(slope)
 
 
-def loaded_q_and_loop_gain(frequency, conductance, susceptance, gm, near=None):
+def pair_conductance(y_low, coil_r):
+    """Net negative conductance of the cross-coupled pair, gm/2 - gds/2.
+
+    y_low is the real part of the tank admittance at a frequency where the
+    Miller cell and the buffer are cut off by their capacitors, so only the
+    coil's DC resistance and the pair remain across the tank."""
+    y_low = check_scalar(y_low, "y_low")
+    coil_r = check_scalar(coil_r, "coil_r", above=0.0)
+    g_pair = 1 / coil_r - y_low
+    if g_pair <= 0:
+        raise MeasureError(
+            f"the pair adds no negative conductance: y_low {y_low:.4g} S is not below "
+            f"1/coil_r {1 / coil_r:.4g} S")
+    return g_pair
+
+
+def loaded_q_and_loop_gain(frequency, conductance, susceptance, g_pair, near=None):
     """Loaded Q and small-signal loop gain of a cross-coupled LC tank.
 
     The admittance is taken across the tank with the pair in it, so its real
-    part is the loss less gm/2. The pair's own gm (one device) puts it back."""
-    gm = _scalar(gm, "gm", above=0.0)
+    part at the resonance is the loss less g_pair."""
+    g_pair = check_scalar(g_pair, "g_pair", above=0.0)
     f0, g_net, slope = resonance(frequency, conductance, susceptance, near)
-    g_loss = g_net + gm / 2
+    g_loss = g_net + g_pair
     if g_loss <= 0:
         raise MeasureError(f"tank loss of {g_loss:.4g} S is not positive")
 
@@ -48,30 +69,84 @@ def loaded_q_and_loop_gain(frequency, conductance, susceptance, gm, near=None):
     return {
         "f0": f0,
         "q": f0 * slope / (2 * g_loss),
-        "loop_gain": gm / 2 / g_loss,
+        "loop_gain": g_pair / g_loss,
     }
 
 
-# MILLER HEADROOM
+# MILLER DEVICE
 
-def miller_margin(t, gate, drain, vth):
-    """Smallest drain - gate + vth over the gate peaks, one per cycle.
-
-    Positive means the Miller device is still saturated at its gate peak."""
-    t, gate = _trace(t, gate)
-    drain = _vector(drain, "drain")
-    if drain.size != t.size:
-        raise MeasureError(f"time has {t.size} samples but the drain has {drain.size}")
-    vth = _scalar(vth, "vth")
+def miller_vds_at_peak(t, gate, drain, source):
+    """Smallest drain - source voltage over the gate peaks, one per cycle."""
+    t = _time(t)
+    gate = _same_length(t, gate, "gate")
+    drain = _same_length(t, drain, "drain")
+    source = _same_length(t, source, "source")
 
     swing = gate - np.mean(gate)
     amplitude = np.ptp(swing) / 2
     if amplitude <= 0:
         raise MeasureError("the gate does not swing")
-    crossings = _rising(t, swing, 0.0, amplitude / 4)
+    crossings = rising_crossings(t, swing, 0.0, amplitude / 4)
     if crossings.size < 2:
         raise MeasureError("fewer than one full gate cycle")
     bounds = np.searchsorted(t, crossings)
-    peaks = [start + np.argmax(gate[start:stop]) for start, stop in zip(bounds[:-1], bounds[1:])]
-    peaks = np.asarray(peaks, dtype=int)
-    return float(np.min(drain[peaks] - gate[peaks] + vth))
+    peaks = np.array([start + np.argmax(gate[start:stop])
+                      for start, stop in zip(bounds[:-1], bounds[1:])], dtype=int)
+    return float(np.min(drain[peaks] - source[peaks]))
+
+
+def tail_headroom(t, drain, vdsat):
+    """Smallest drain voltage of a grounded-source tail device less its vdsat."""
+    drain = _same_length(_time(t), drain, "drain")
+    vdsat = check_scalar(vdsat, "vdsat", above=0.0)
+    return float(np.min(drain) - vdsat)
+
+
+# DEVICE STRESS
+
+def largest_differences(t, nodes, devices):
+    """Largest |vds|, |vgs| and |vgd| over time and devices.
+
+    nodes maps a net to its waveform and devices maps a device to its
+    (drain, gate, source) nets. Returns {"vds": (volts, device), ...}."""
+    t = _time(t)
+    if not isinstance(nodes, Mapping) or not isinstance(devices, Mapping):
+        raise MeasureError("nodes and devices must each map names, to waveforms and to nets")
+    waveforms = {GROUND: np.zeros(t.size)}
+    for net, values in nodes.items():
+        if net == GROUND:
+            raise MeasureError(f"net '{GROUND}' is ground, so it takes no waveform")
+        waveforms[net] = _same_length(t, values, f"net {net}")
+    if not devices:
+        raise MeasureError("no devices")
+
+    largest = {"vds": (-1.0, None), "vgs": (-1.0, None), "vgd": (-1.0, None)}
+    for device, terminals in devices.items():
+        if not isinstance(terminals, (tuple, list)) or len(terminals) != 3:
+            raise MeasureError(
+                f"device {device} must name three nets (drain, gate, source), got {terminals!r}")
+        missing = [net for net in terminals if net not in waveforms]
+        if missing:
+            raise MeasureError(
+                f"device {device} names nets without a waveform: {', '.join(map(str, missing))}")
+        drain, gate, source = (waveforms[net] for net in terminals)
+        for name, difference in (("vds", drain - source), ("vgs", gate - source),
+                                 ("vgd", gate - drain)):
+            value = float(np.max(np.abs(difference)))
+            if value > largest[name][0]:
+                largest[name] = (value, device)
+    return largest
+
+
+# HELPERS
+
+def _time(t):
+    return check_trace(t, np.zeros(np.size(t)))[0]
+
+
+def _same_length(t, values, what):
+    values = check_vector(values, what)
+    if values.size != t.size:
+        raise MeasureError(f"time has {t.size} samples but the {what} has {values.size}")
+    return values
+

@@ -5,48 +5,111 @@ from pathlib import Path
 import numpy as np
 
 from spalm import measure
-from spalm.tank import loaded_q_and_loop_gain, miller_margin
+from spalm.tank import (largest_differences, loaded_q_and_loop_gain, miller_vds_at_peak,
+                        pair_conductance, tail_headroom)
 from spalm.waveform import WaveformError, read_values, read_waveform, window
 
 LABELS = ("02", "03", "04", "05", "06", "07", "08", "09", "10", "11", "12")
 BAND_ENDS = ("02", "12")
-COLUMNS = ("tank", "out", "idd", "gp", "gn", "dp", "dn", "ms")
-BIAS = ("itail", "itune", "ibuf", "ifold", "xcp_tail", "miller_tail", "buffer_tail")
 MID = "07"
+BIAS = ("itail", "itune", "ibuf", "ifold", "xcp_tail", "miller_tail", "buffer_tail")
+OPERATING = ("vtune", "miller_vdsat", "xcp_vdsat", "coil_r") + BIAS
 SETTLE = 10e-9          # the limit cycle is measured from here to the end
+MAX_DRIFT = 1e-3        # largest frequency change between the window's halves, as a share
 MIN_OUTPUT = 0.01       # V peak differential at the buffer, below which a point is silent
 MIN_CYCLES = 20
 
+# Nets of the stress file, by column, and each MOS device of the core and the
+# buffer as (drain, gate, source). "0" is ground.
+NETS = {"tp_": "tp", "tn_": "tn", "vdd_": "vdd", "en_": "en"}
+DEVICES = {
+    "core xm1": ("tp", "tn", "xs"),
+    "core xm2": ("tn", "tp", "xs"),
+    "core xbypass": ("xs", "en", "vdd"),
+    "core xmt": ("xs", "xg", "mts"),
+    "core xdt": ("itail", "itail", "dts"),
+    "core xctf": ("0", "xg", "0"),
+    "core xm3": ("dp", "gp", "ms"),
+    "core xm4": ("dn", "gn", "ms"),
+    "core xsm": ("ms", "en", "mt"),
+    "core xmm": ("mt", "itune", "mms"),
+    "core xdm": ("itune", "itune", "dms"),
+    "buffer xinp": ("bdp", "tp", "bsp"),
+    "buffer xinn": ("bdn", "tn", "bsn"),
+    "buffer xen": ("btail", "en", "bleg"),
+    "buffer xtail": ("bleg", "ibuf", "0"),
+    "buffer xdiode": ("ibuf", "ibuf", "0"),
+}
+
+
+def stress_point(folder, label):
+    """Device voltages, Miller drain-source at the gate peak and tail headroom."""
+    data = read_waveform(folder / f"stress_{label}.dat", scale="window")
+    t = data.pop("window")
+    nodes = {NETS.get(name, name): values for name, values in data.items()}
+    miller = min(miller_vds_at_peak(t, nodes["gp"], nodes["dp"], nodes["ms"]),
+                 miller_vds_at_peak(t, nodes["gn"], nodes["dn"], nodes["ms"]))
+    return {"window": t, "nodes": nodes, "miller_vds": miller,
+            "stress": largest_differences(t, nodes, DEVICES)}
+
 
 def measure_point(folder, label, vdd):
-    data = window(read_waveform(folder / f"tune_{label}.dat", COLUMNS), SETTLE)
-    values = read_values(folder / f"op_{label}.txt", ("vtune", "xcp_gm", "miller_vth") + BIAS)
+    data = window(read_waveform(folder / f"tune_{label}.dat", ("tank", "out", "idd")), SETTLE)
+    values = read_values(folder / f"op_{label}.txt")
+    missing = [name for name in OPERATING if name not in values]
+    if missing:
+        raise WaveformError(f"{folder / ('op_' + label + '.txt')}: missing values: "
+                            + ", ".join(missing))
     t = data["time"]
     point = {
         "label": label,
         "vtune": values["vtune"],
-        "xcp_gm": values["xcp_gm"],
         "bias": {name: values[name] for name in BIAS},
         "power": vdd * measure.time_average(t, data["idd"]),
         "silent": measure.is_silent(t, data["out"], MIN_OUTPUT, MIN_CYCLES),
     }
+    if label in BAND_ENDS:
+        point["y_low"] = values.get("y_low")
+        point["coil_r"] = values["coil_r"]
     if point["silent"]:
         point["vout"] = float(np.ptp(data["out"])) / 2
         return point
 
     tank = data["tank"]
-    point["frequency"] = measure.frequency(t, tank, hysteresis=0.05 * np.ptp(tank) / 2)
+    point["frequency"], point["drift"] = measure.settled_frequency(
+        t, tank, MAX_DRIFT, hysteresis=0.05 * np.ptp(tank) / 2)
+    point["amplitude"] = measure.peak_amplitude(t, tank)
     point["vout"] = measure.peak_amplitude(t, data["out"])
-    vth = values["miller_vth"]
-    point["margin"] = min(miller_margin(t, data["gp"], data["dp"], vth),
-                          miller_margin(t, data["gn"], data["dn"], vth))
+
+    stress = stress_point(folder, label)
+    nodes = stress["nodes"]
+    point["miller_vds"] = stress["miller_vds"]
+    point["stress"] = stress["stress"]
+    point["miller_headroom"] = tail_headroom(stress["window"], nodes["mt"] - nodes["mms"],
+                                             values["miller_vdsat"])
+    point["xcp_headroom"] = tail_headroom(stress["window"], nodes["xs"] - nodes["mts"],
+                                          values["xcp_vdsat"])
     return point
 
 
 def measure_small_signal(folder, point):
+    if point.get("y_low") is None:
+        raise WaveformError(f"{folder / ('op_' + point['label'] + '.txt')}: missing values: y_low")
     data = read_waveform(folder / f"ac_{point['label']}.dat", ("yre", "yim"), scale="frequency")
-    return loaded_q_and_loop_gain(data["frequency"], data["yre"], data["yim"],
-                                  point["xcp_gm"], near=point.get("frequency"))
+    g_pair = pair_conductance(point["y_low"], point["coil_r"])
+    return loaded_q_and_loop_gain(data["frequency"], data["yre"], data["yim"], g_pair,
+                                  near=point.get("frequency"))
+
+
+def disabled_current(folder):
+    """Supply current with en low, over the second half of its transient."""
+    data = read_waveform(folder / "disabled.dat", ("idd", "tank"))
+    half = window(data, 0.5 * data["time"][-1])
+    swing = float(np.max(np.abs(half["tank"])))
+    if swing > MIN_OUTPUT:
+        raise measure.MeasureError(
+            f"the tank swings {swing:.3g} V with en low, so enable does not stop the oscillator")
+    return measure.time_average(half["time"], half["idd"])
 
 
 def summarize(points):
@@ -64,12 +127,16 @@ def summarize(points):
         figures += [("f_low_ghz", low / 1e9), ("f_high_ghz", high / 1e9), ("f_ratio", ratio),
                     ("off_sign_steps", measure.off_sign_steps(frequencies))]
 
-    for point in points:
-        if not point["silent"]:
-            figures.append((f"f_ghz_{point['label']}", point["frequency"] / 1e9))
-    for point in points:
-        if not point["silent"]:
-            figures.append((f"miller_margin_mv_{point['label']}", 1e3 * point["margin"]))
+    sounding = [point for point in points if not point["silent"]]
+    for name, key, scale in (("f_ghz", "frequency", 1e-9), ("drift_ppm", "drift", 1e6),
+                             ("tank_mv", "amplitude", 1e3), ("miller_vds_mv", "miller_vds", 1e3),
+                             ("miller_headroom_mv", "miller_headroom", 1e3)):
+        figures += [(f"{name}_{point['label']}", scale * point[key]) for point in sounding]
+    if sounding:
+        figures.append(("xcp_headroom_mv", 1e3 * min(point["xcp_headroom"] for point in sounding)))
+        for kind in ("vds", "vgs", "vgd"):
+            value, device = max(point["stress"][kind] for point in sounding)
+            figures.append((f"{kind}_max_mv", 1e3 * value))
     for point in points:
         if point["label"] == MID:
             figures += [(f"{name}_ua", 1e6 * value) for name, value in point["bias"].items()]
@@ -83,11 +150,23 @@ def summarize(points):
     return figures
 
 
+def stress_devices(points):
+    """Which device has each largest terminal difference, for the log."""
+    sounding = [point for point in points if not point["silent"]]
+    lines = []
+    for kind in ("vds", "vgs", "vgd"):
+        if sounding:
+            value, device = max(point["stress"][kind] for point in sounding)
+            lines.append(f"tune: largest |{kind}| is {1e3 * value:.0f} mV, on {device}")
+    return lines
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         points = [measure_point(folder, label, vdd) for label in LABELS]
+        idle = disabled_current(folder)
     except (WaveformError, measure.MeasureError) as error:
         print(f"tune: {error}", file=sys.stderr)
         return 1
@@ -102,6 +181,9 @@ def main():
 
     for name, value in summarize(points):
         print(f"{name} = {value:.6g}")
+    print(f"supply_off_ma = {1e3 * idle:.6g}")
+    for line in stress_devices(points):
+        print(line)
     for point in points:
         if point["silent"]:
             print(f"tune: no oscillation at the buffer output at vtune = {point['vtune']:.2f} V")

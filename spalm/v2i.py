@@ -12,8 +12,8 @@ INTERVAL = 0.1          # V of vtune over which each fall of itune is taken
 
 def transfer_figures(vtune, itune, ifold):
     """Figures of the DC transfer, itune falling as vtune rises."""
-    vtune, itune = measure._trace(vtune, itune)
-    ifold = measure._vector(ifold, "ifold")
+    vtune, itune = measure.check_trace(vtune, itune)
+    ifold = measure.check_vector(ifold, "ifold")
     if ifold.size != vtune.size:
         raise measure.MeasureError(f"vtune has {vtune.size} points but ifold has {ifold.size}")
     step = np.diff(vtune)

@@ -36,12 +36,12 @@ cifold ifold vss 20f
 
 xbias vdd vss ibias itail ibuf ifold vbm spalm_bias
 xv2i vdd vss vtune ifold itune spalm_v2i
-xcore vdd vss tp tn lp ln en vbm itail itune spalm_core
+xcore vdd vss tp tn lp ln lc en vbm itail itune spalm_core
 xbuffer vdd vss tp tn en outp outn ibuf spalm_buffer
 
 * tank coil 8.8 nH and Miller coil 9 nH, differential
-xtank tp tn vdd spalm_coil l=8.8n q=10
-xmiller lp ln vdd spalm_coil l=9n q=10
+xtank tp tn vdd spalm_coil l=9.5n q=10
+xmiller lp ln lc spalm_coil l=9n q=10
 
 xcorew vss tp tn lp ln itail itune vbm en spalm_core_wires
 xbufferw vss outp outn ibuf spalm_buffer_wires

@@ -1,4 +1,4 @@
-.subckt spalm_core vdd vss tp tn lp ln en vbm itail itune
+.subckt spalm_core vdd vss tp tn lp ln lc en vbm itail itune
 
 * CROSS-COUPLED PAIR
 * gm about 19 mS a side at 1.28 mA (tt), a small-signal loop gain of 2.5 at the
@@ -7,11 +7,34 @@ xm1 tp tn xs vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=2
 xm2 tn tp xs vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
 
 * CROSS-COUPLED TAIL
-* 1:25 from the 100 uA itail, so 2.5 mA; long devices for matching and low 1/f noise
-xdt itail itail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt xt itail vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6
-* enable in the output leg, so the mirror gate stays biased while en is low
-xst xs en xt vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+* The amplitude, and through the limiting Miller pair the frequency, follow
+* this current, so its gate is filtered far below 1 MHz and its output device
+* is long and degenerated. Diode and output share one resistor unit, 5 in
+* series against 5 in parallel, so the 1:25 ratio holds over the corners.
+xdt itail itail dts vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ one 16 um finger a side of the output's
+xrdt1 dts dt1 vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ 500 ohm unit
+xrdt2 dt1 dt2 vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+xrdt3 dt2 dt3 vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+xrdt4 dt3 dt4 vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+xrdt5 dt4 vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+xrtf1 itail tf1 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 2 Mohm filter in four segments
+xrtf2 tf1 tf2 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ segment
+xrtf3 tf2 tf3 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ segment
+xrtf4 tf3 xg vss sky130_fd_pr__res_high_po w=0.35 l=500 $ segment
+xctf vss xg vss vss sky130_fd_pr__nfet_01v8 w=300 l=10 nf=10 ad=87 as=87 pd=605.8 ps=605.8 $ about 25 pF of gate, corner near 3 kHz
+xmt xs xg mts vss sky130_fd_pr__nfet_01v8 w=1120 l=2 nf=70 ad=324.8 as=324.8 pd=2280.6 ps=2280.6 $ 2.5 mA at about 0.16 V overdrive at slow_cold
+xrmt1 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ five units in parallel, 100 ohm
+xrmt2 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+xrmt3 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+xrmt4 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+xrmt5 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+xrmt6 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+xrmt7 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+* ENABLE BYPASS
+* With en low this device carries the tail current past the pair, so the
+* output device stays saturated. A switch in the leg would leave it in triode,
+* and its gate charge, released at enable, moved the filtered gate by 0.2 V.
+xbypass xs en vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * MILLER GATE COUPLING
 * Cc of 1 pF against about 0.15 pF at the gate keeps 85% of the tank swing.
@@ -37,11 +60,24 @@ xrlp2 dp lp vss sky130_fd_pr__res_high_po w=5.73 l=2.2
 xrln1 dn ln vss sky130_fd_pr__res_high_po w=5.73 l=2.2
 xrln2 dn ln vss sky130_fd_pr__res_high_po w=5.73 l=2.2
 
+* MILLER COIL CENTRE TAP
+xrlc1 vdd lc vss sky130_fd_pr__res_high_po w=5.73 l=1 $ three in parallel, about 43 ohm
+xrlc2 vdd lc vss sky130_fd_pr__res_high_po w=5.73 l=1
+xrlc3 vdd lc vss sky130_fd_pr__res_high_po w=5.73 l=1
+
 * MILLER TAIL
-* 1:2.5 from itune, up to 3.5 mA at the band bottom. A mirror's flicker current
-* falls as 1/L at a given current and W/L, so the tune mirror is 2 um long.
-xdm itune itune vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
-xmm mt itune vss vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8
+* Degenerated low-threshold mirror: the resistors set most of the tail's
+* noise, and the lvt diode keeps the itune node low for the common-gate device
+* that feeds it. 2:5 in devices and resistor units.
+xdm itune itune dms vss sky130_fd_pr__nfet_01v8_lvt w=360 l=1 nf=36 ad=104.4 as=104.4 pd=740.88 ps=740.88
+xrdm1 dms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ 220 ohm unit
+xrdm2 dms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
+xmm mt itune mms vss sky130_fd_pr__nfet_01v8_lvt w=900 l=1 nf=90 ad=261 as=261 pd=1852.2 ps=1852.2 $ up to 3.4 mA at the band bottom
+xrmm1 mms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ five units in parallel, 44 ohm
+xrmm2 mms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
+xrmm3 mms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
+xrmm4 mms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
+xrmm5 mms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
 xsm ms en mt vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
 
 .ends spalm_core

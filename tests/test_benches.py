@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from spalm import startup, tune
+from spalm import tune
 from spalm.measure import MeasureError, time_average
 from spalm.waveform import WaveformError, read_values
 
@@ -57,9 +57,15 @@ BIAS = {"itail": 1e-4, "itune": 7e-4, "ibuf": 1e-4, "ifold": 1.6e-3, "xcp_tail":
         "miller_tail": 1.75e-3, "buffer_tail": 3e-3}
 
 
-def point(label, frequency, vout, power, silent=False):
+def stress(vds=1.5, vgs=1.2, vgd=1.1, device="core xm3"):
+    return {"vds": (vds, device), "vgs": (vgs, device), "vgd": (vgd, device)}
+
+
+def point(label, frequency, vout, power, silent=False, headroom=0.2, vds=1.5):
     return {"label": label, "vtune": int(label) / 10, "frequency": frequency, "vout": vout,
-            "power": power, "silent": silent, "margin": 0.1, "bias": BIAS}
+            "power": power, "silent": silent, "drift": 1e-5, "amplitude": 0.6,
+            "miller_vds": 0.5, "miller_headroom": headroom, "xcp_headroom": headroom + 0.1,
+            "stress": stress(vds=vds), "bias": BIAS}
 
 
 def figures_of(points):
@@ -68,8 +74,9 @@ def figures_of(points):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_tune_summary_picks_worst_in_either_order(order):
-    points = [point("02", 2.30e9, 0.120, 0.026), point("07", 2.50e9, 0.140, 0.022),
-              point("12", 2.70e9, 0.150, 0.019)][::order]
+    points = [point("02", 2.30e9, 0.120, 0.026, headroom=0.08, vds=1.7),
+              point("07", 2.50e9, 0.140, 0.022, headroom=0.2, vds=1.5),
+              point("12", 2.70e9, 0.150, 0.019, headroom=0.3, vds=1.6)][::order]
     figures = figures_of(points)
     assert figures["f_low_ghz"] == pytest.approx(2.30)
     assert figures["f_high_ghz"] == pytest.approx(2.70)
@@ -78,6 +85,9 @@ def test_tune_summary_picks_worst_in_either_order(order):
     assert figures["power_max_mw"] == pytest.approx(26)
     assert figures["points_silent"] == 0
     assert figures["off_sign_steps"] == 0
+    assert figures["vds_max_mv"] == pytest.approx(1700)
+    assert figures["xcp_headroom_mv"] == pytest.approx(180)
+    assert figures["miller_headroom_mv_02"] == pytest.approx(80)
 
 
 def test_tune_summary_counts_a_reversed_step():
@@ -96,107 +106,118 @@ def test_silent_point_leaves_the_band_unprinted():
         assert name not in figures
 
 
-def tune_folder(tmp_path, frequencies, amplitude=0.07):
+# TUNE BENCH ON KNOWN WAVEFORMS
+
+COIL_R = 13.8
+G_PAIR = 8e-3           # the pair's net negative conductance
+G_NET = -4e-3           # across the tank at the resonance, so the loss is 4 mS
+
+
+def tune_folder(tmp_path, frequencies, amplitude=0.07, chirp_label=None):
     t = np.arange(0, 30e-9, 2e-12)
+    window = t[-2501:]
     for label, frequency in zip(tune.LABELS, frequencies):
         phase = 2 * np.pi * frequency * t
-        gate = 1.2 + 0.25 * np.sin(phase)
-        columns = {
-            "time": t,
-            "tank": 0.6 * np.sin(phase),
-            "out": 2 * amplitude * np.sin(phase + 0.3),
-            "idd": np.full(t.size, 0.012),
+        if label == chirp_label:
+            # 0.3% down over the run, as a point still charging its coupling capacitors
+            phase = 2 * np.pi * frequency * (t - 0.003 * t ** 2 / (2 * t[-1]))
+        write_columns(tmp_path / f"tune_{label}.dat", {
+            "time": t, "tank": 0.6 * np.sin(phase), "out": 2 * amplitude * np.sin(phase + 0.3),
+            "idd": np.full(t.size, 0.012)})
+
+        wphase = 2 * np.pi * frequency * window
+        gate = 1.2 + 0.25 * np.sin(wphase)
+        nets = {name: np.full(window.size, level) for name, level in (
+            ("vdd_", 1.8), ("en_", 1.8), ("xs", 0.9), ("xg", 1.1), ("mts", 0.25), ("dts", 0.25),
+            ("mt", 0.35), ("mms", 0.15), ("dms", 0.1), ("itail", 1.1), ("itune", 0.8),
+            ("bsp", 1.0), ("bsn", 1.0), ("btail", 0.9), ("bleg", 0.4), ("ibuf", 0.8))}
+        nets.update({
+            "tp_": 1.8 + 0.3 * np.sin(wphase), "tn_": 1.8 - 0.3 * np.sin(wphase),
             "gp": gate, "gn": 2.4 - gate,
-            "dp": 1.45 - 0.3 * np.sin(phase), "dn": 1.45 + 0.3 * np.sin(phase),
-            "ms": np.full(t.size, 0.5),
-        }
-        write_columns(tmp_path / f"tune_{label}.dat", columns)
+            # drains swing against their gates: 1.45 - 0.3 at the gate peak
+            "dp": 1.45 - 0.3 * np.sin(wphase), "dn": 1.45 + 0.3 * np.sin(wphase),
+            "ms": np.full(window.size, 0.4),
+            "bdp": 1.5 - 0.2 * np.sin(wphase), "bdn": 1.5 + 0.2 * np.sin(wphase)})
+        write_columns(tmp_path / f"stress_{label}.dat", {"window": window, **nets})
+
         bias = "".join(f"{name} {value}\n" for name, value in BIAS.items())
-        (tmp_path / f"op_{label}.txt").write_text(
-            f"vtune {int(label) / 10}\nxcp_gm 0.016\nmiller_vth 0.75\n" + bias)
+        lines = (f"vtune {int(label) / 10}\nmiller_vdsat 0.15\nxcp_vdsat 0.2\n"
+                 f"coil_r {COIL_R}\n" + bias)
+        if label in tune.BAND_ENDS:
+            lines += f"y_low {1 / COIL_R - G_PAIR}\n"
+        (tmp_path / f"op_{label}.txt").write_text(lines)
+
     frequency = np.linspace(1.5e9, 4.5e9, 401)
     omega = 2 * np.pi * frequency
     for label in tune.BAND_ENDS:
-        columns = {"frequency": frequency, "yre": np.full(frequency.size, -4e-3),
-                   "yim": omega * 0.35e-12 - 1 / (omega * 8e-9)}
-        write_columns(tmp_path / f"ac_{label}.dat", columns)
+        write_columns(tmp_path / f"ac_{label}.dat", {
+            "frequency": frequency, "yre": np.full(frequency.size, G_NET),
+            "yim": omega * 0.35e-12 - 1 / (omega * 8e-9)})
+    idle = np.arange(0, 20e-9, 10e-12)
+    write_columns(tmp_path / "disabled.dat", {
+        "time": idle, "idd": np.full(idle.size, 2.4e-3), "tank": np.full(idle.size, 1e-6)})
+
+
+def run_tune(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    status = tune.main()
+    captured = capsys.readouterr()
+    lines = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    return status, lines, captured
 
 
 def test_tune_main_on_known_waveforms(tmp_path, monkeypatch, capsys):
-    frequencies = np.linspace(2.3e9, 2.7e9, 11)
-    tune_folder(tmp_path, frequencies)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert tune.main() == 0
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    tune_folder(tmp_path, np.linspace(2.3e9, 2.7e9, 11))
+    status, lines, captured = run_tune(tmp_path, monkeypatch, capsys)
+    assert status == 0
     assert float(lines["f_low_ghz"]) == pytest.approx(2.3, rel=1e-4)
     assert float(lines["f_high_ghz"]) == pytest.approx(2.7, rel=1e-4)
+    assert abs(float(lines["drift_ppm_07"])) < 10
     assert float(lines["vout_min_mv"]) == pytest.approx(140, rel=1e-2)
+    assert float(lines["tank_mv_07"]) == pytest.approx(600, rel=1e-2)
     assert float(lines["power_max_mw"]) == pytest.approx(21.6, rel=1e-6)
     assert float(lines["points_silent"]) == 0
-    # gate peak 1.45 V, drain there 1.15 V, vth 0.75 V
-    assert float(lines["miller_margin_mv_07"]) == pytest.approx(450, abs=3)
-    # G = 4 mS less the net -4 mS, so loss 4 mS and loop gain 2
+    # at the gate peak the drain is at 1.15 V and the source at 0.4 V
+    assert float(lines["miller_vds_mv_07"]) == pytest.approx(750, abs=3)
+    # mt - mms less vdsat: 0.35 - 0.15 - 0.15; xs - mts less vdsat: 0.9 - 0.25 - 0.2
+    assert float(lines["miller_headroom_mv_07"]) == pytest.approx(50, abs=1e-6)
+    assert float(lines["xcp_headroom_mv"]) == pytest.approx(450, abs=1e-6)
+    # largest |vds| is the Miller pair's drain peak of 1.75 V over 0.4 V, ahead of
+    # the cross-coupled pair's 2.1 - 0.9 V; largest |vgs| the Miller switch's
+    # 1.8 - 0.35 V, ahead of the buffer switch's 1.8 - 0.4 V
+    assert float(lines["vds_max_mv"]) == pytest.approx(1350, abs=2)
+    assert float(lines["vgs_max_mv"]) == pytest.approx(1450, abs=2)
+    assert "largest |vgs| is 1450 mV, on core xsm" in captured.out
+    # loss 4 mS against the pair's 8 mS
     assert float(lines["loop_gain_02"]) == pytest.approx(2.0, rel=1e-3)
     assert float(lines["ifold_ua"]) == pytest.approx(1600)
     assert float(lines["miller_tail_ua_12"]) == pytest.approx(1750)
+    assert float(lines["supply_off_ma"]) == pytest.approx(2.4)
+
+
+def test_tune_main_fails_on_a_chirping_point(tmp_path, monkeypatch, capsys):
+    tune_folder(tmp_path, np.linspace(2.3e9, 2.7e9, 11), chirp_label="07")
+    status, lines, captured = run_tune(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "not settled" in captured.err
+    assert "f_low_ghz" not in lines
 
 
 def test_tune_main_fails_on_a_missing_point(tmp_path, monkeypatch, capsys):
     tune_folder(tmp_path, np.linspace(2.3e9, 2.7e9, 11))
     (tmp_path / "tune_05.dat").unlink()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert tune.main() == 1
-    assert "tune_05.dat: no such file" in capsys.readouterr().err
+    status, _, captured = run_tune(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "tune_05.dat: no such file" in captured.err
 
 
-# START-UP SUMMARY
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_startup_takes_the_slowest_in_either_order(order):
-    times = dict(zip(("02", "07", "12")[::order], (12e-9, 31e-9, 18e-9)))
-    figures = dict(startup.summarize(times))
-    assert figures["t90_ns"] == pytest.approx(31)
-    assert figures["t90_ns_07"] == pytest.approx(31)
-
-
-def test_startup_slowest_first_and_last():
-    assert dict(startup.summarize({"02": 40e-9, "07": 10e-9, "12": 20e-9}))["t90_ns"] == pytest.approx(40)
-    assert dict(startup.summarize({"02": 10e-9, "07": 20e-9, "12": 40e-9}))["t90_ns"] == pytest.approx(40)
-
-
-def startup_folder(tmp_path, grow_tau, dead_label=None):
-    t = np.arange(0, 80e-9, 2e-12)
-    reference_t = np.arange(0, 40e-9, 2e-12)
-    phase = 2 * np.pi * 2.5e9
-    for label in startup.LABELS:
-        write_columns(tmp_path / f"reference_{label}.dat",
-                      {"time": reference_t, "tank": 0.6 * np.sin(phase * reference_t)})
-        after = np.clip(t - startup.RELEASE, 0, None)
-        if label == dead_label:
-            envelope = 2e-3 * np.exp(-after / 0.3e-9) * (t >= startup.RELEASE) + 1e-9
-        else:
-            envelope = 0.6 / (1 + (0.6 / 2e-3 - 1) * np.exp(-after / grow_tau))
-        write_columns(tmp_path / f"startup_{label}.dat", {"time": t, "tank": envelope * np.sin(phase * t)})
-
-
-def test_startup_main_on_a_logistic_start(tmp_path, monkeypatch, capsys):
-    tau = 1.5e-9
-    startup_folder(tmp_path, tau)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert startup.main() == 0
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    # logistic: 90% of the end at tau * ln(9 (A/a0 - 1))
-    expected = tau * np.log(9 * (0.6 / 2e-3 - 1)) * 1e9
-    assert float(lines["t90_ns"]) == pytest.approx(expected, abs=0.2)
-    assert float(lines["end_mv_07"]) == pytest.approx(600, rel=1e-2)
-
-
-def test_startup_main_fails_when_the_kick_dies(tmp_path, monkeypatch, capsys):
-    startup_folder(tmp_path, 1.5e-9, dead_label="12")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert startup.main() == 1
-    captured = capsys.readouterr()
-    assert "did not start" in captured.err
-    assert "t90_ns =" not in captured.out
+def test_tune_main_fails_when_en_low_leaves_it_running(tmp_path, monkeypatch, capsys):
+    tune_folder(tmp_path, np.linspace(2.3e9, 2.7e9, 11))
+    idle = np.arange(0, 20e-9, 10e-12)
+    write_columns(tmp_path / "disabled.dat", {
+        "time": idle, "idd": np.full(idle.size, 2.4e-3),
+        "tank": 0.5 * np.sin(2 * np.pi * 2.5e9 * idle)})
+    status, _, captured = run_tune(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "with en low" in captured.err

@@ -86,6 +86,73 @@ def test_hysteresis_reports_last_crossing():
                                atol=1e-16)
 
 
+# SETTLED FREQUENCY
+
+def chirp(t, f_start, f_stop, amplitude=0.3):
+    rate = (f_stop - f_start) / (t[-1] - t[0])
+    return amplitude * np.sin(2 * np.pi * (f_start * t + rate * t ** 2 / 2) + 0.3)
+
+
+@pytest.mark.parametrize("time", [uniform_time(20e-9), jittered_time(20e-9)], ids=["uniform", "jittered"])
+def test_settled_frequency_of_a_steady_tone(time):
+    frequency, drift = measure.settled_frequency(time, sine(time, 0.3), max_drift=1e-3)
+    assert frequency == pytest.approx(F_VCO, rel=1e-6)
+    assert abs(drift) < 1e-6
+
+
+def test_fast_chirp_is_not_settled():
+    t = uniform_time(20e-9)
+    v = chirp(t, 2.525e9, 2.453e9)
+    # halves centred near 5 and 15 ns, at 2.507 and 2.471 GHz
+    with pytest.raises(MeasureError,
+                       match=r"^not settled: .* 2\.50\d+ GHz .* 2\.47\d+ GHz .*limit 0\.100%"):
+        measure.settled_frequency(t, v, max_drift=1e-3)
+
+    frequency, drift = measure.settled_frequency(t, v, max_drift=0.1)
+    assert frequency == pytest.approx(2.489e9, rel=1e-3)
+    assert drift == pytest.approx(-0.036e9 / 2.489e9, rel=0.03)
+
+
+@pytest.mark.parametrize("f_start, f_stop, sign", [(2.500e9, 2.502e9, 1), (2.502e9, 2.500e9, -1)])
+def test_slow_chirp_passes_with_its_sign(f_start, f_stop, sign):
+    t = uniform_time(20e-9)
+    frequency, drift = measure.settled_frequency(t, chirp(t, f_start, f_stop), max_drift=1e-3)
+    assert frequency == pytest.approx(2.501e9, rel=1e-5)
+    assert drift == pytest.approx(sign * 1e6 / 2.501e9, rel=0.05)
+
+
+def test_settled_frequency_hysteresis_rejects_ripple():
+    t = uniform_time(20e-9)
+    v = sine(t, 1.0) + 0.05 * np.sin(2 * np.pi * 40 * F_VCO * t)
+    frequency, drift = measure.settled_frequency(t, v, max_drift=1e-3, hysteresis=0.2)
+    assert frequency == pytest.approx(F_VCO, rel=1e-6)
+    assert abs(drift) < 1e-5
+
+
+@pytest.mark.parametrize("max_drift", [0.0, -1e-3])
+def test_settled_frequency_needs_a_positive_limit(max_drift):
+    t = uniform_time(20e-9)
+    with pytest.raises(MeasureError, match=f"max_drift is {max_drift:g}, it must be above 0"):
+        measure.settled_frequency(t, sine(t, 0.3), max_drift)
+
+
+@pytest.mark.parametrize("first, second, fault", [
+    (1.0, 0.01, "0 rising crossings in the second half"),
+    (0.01, 1.0, "0 rising crossings in the first half"),
+])
+def test_settled_frequency_with_a_silent_half(first, second, fault):
+    t = uniform_time(20e-9)
+    v = np.where(t < 10e-9, first, second) * sine(t, 1.0)
+    with pytest.raises(MeasureError, match=fault + " of the trace, at least three"):
+        measure.settled_frequency(t, v, max_drift=1e-3, hysteresis=0.1)
+
+
+def test_settled_frequency_of_a_short_trace():
+    t = uniform_time(1.5e-9)
+    with pytest.raises(MeasureError, match="2 rising crossings in the first half"):
+        measure.settled_frequency(t, sine(t, 0.3, phase=-0.3), max_drift=1e-3)
+
+
 # AMPLITUDE
 
 def test_peak_amplitude():
@@ -198,9 +265,10 @@ def test_t90_exponential():
     assert result == pytest.approx(expected, rel=0.01)
 
 
-def test_t90_already_running():
+def test_t90_of_a_tone_running_through_the_release():
     t = uniform_time(20e-9)
-    assert measure.t90(t, sine(t, 0.3), 1e-9, 5e-9, 0.05) == 0.0
+    with pytest.raises(MeasureError, match="not quiet before release: the envelope stays above"):
+        measure.t90(t, sine(t, 0.3), 1e-9, 5e-9, 0.05)
 
 
 def test_t90_dead_kick():
@@ -229,11 +297,62 @@ def test_t90_never_settles():
         measure.t90(t, v, 1e-9, window=5e-9, min_amplitude=1e-4)
 
 
+def test_t90_of_a_run_shorter_than_two_windows():
+    t = uniform_time(20e-9)
+    v = logistic_start(t, 0.3, t_mid=1.5e-9, tau=0.2e-9)
+    assert measure.t90(t, v, 0.5e-9, 9e-9, 0.05) > 0
+    with pytest.raises(MeasureError, match="1.95e-08 s of data after t_release, at least two "
+                                           "windows of 1e-08 s"):
+        measure.t90(t, v, 0.5e-9, 10e-9, 0.05)
+
+
 @pytest.mark.parametrize("t_release", [-1e-9, 21e-9])
 def test_t90_release_outside(t_release):
     t = uniform_time(20e-9)
     with pytest.raises(MeasureError, match="t_release .* lies outside the data"):
         measure.t90(t, sine(t, 0.3), t_release, 5e-9, 0.05)
+
+
+# QUIET BEFORE RELEASE
+
+def released_tone(t, t_release, before, after):
+    return np.where(t <= t_release, before, after) * sine(t, 1.0)
+
+
+def test_quiet_until_returns_the_largest_level_before_release():
+    t = uniform_time(10e-9)
+    v = released_tone(t, 2e-9, 1e-3, 0.3)
+    v[500] = -4e-3
+    assert measure.quiet_until(t, v, 2e-9, limit=0.01) == pytest.approx(4e-3)
+    assert measure.quiet_until(t, -v, 2e-9, limit=0.01) == pytest.approx(4e-3)
+
+
+def test_quiet_until_fails_on_a_running_tone():
+    t = uniform_time(10e-9)
+    with pytest.raises(MeasureError,
+                       match=r"not quiet before release: \|signal\| reaches 0\.3 V .*limit 0\.015 V"):
+        measure.quiet_until(t, sine(t, 0.3), 2e-9, limit=0.015)
+
+
+def test_quiet_until_looks_only_before_release():
+    t = uniform_time(10e-9)
+    v = released_tone(t, 2e-9, 1e-3, 0.3)
+    assert measure.quiet_until(t, v, 1.9e-9, limit=0.01) < 1.1e-3
+    with pytest.raises(MeasureError, match="not quiet before release"):
+        measure.quiet_until(t, v, 2.5e-9, limit=0.01)
+
+
+@pytest.mark.parametrize("t_release, limit, fault", [
+    (-1e-9, 0.01, "t_release -1e-09 s lies outside the data"),
+    (11e-9, 0.01, "t_release 1.1e-08 s lies outside the data"),
+    (0.0, 0.01, "1 samples up to t_release 0 s, at least two"),
+    (2e-9, 0.0, "limit is 0, it must be above 0"),
+    (2e-9, np.nan, "limit is not finite"),
+])
+def test_quiet_until_bad_parameter(t_release, limit, fault):
+    t = uniform_time(10e-9)
+    with pytest.raises(MeasureError, match=fault):
+        measure.quiet_until(t, released_tone(t, 2e-9, 1e-3, 0.3), t_release, limit)
 
 
 # SWEEP FIGURES
@@ -348,6 +467,9 @@ TRACE_FUNCTIONS = {
     "envelope": measure.envelope,
     "settled_amplitude": lambda t, v: measure.settled_amplitude(t, v, window=1e-9),
     "t90": lambda t, v: measure.t90(t, v, t_release=0.0, window=1e-9, min_amplitude=0.01),
+    "settled_frequency": lambda t, v: measure.settled_frequency(t, v, max_drift=1e-3),
+    "quiet_until": lambda t, v: measure.quiet_until(t, v, t_release=1e-9, limit=0.01),
+    "check_trace": measure.check_trace,
     "is_silent": lambda t, v: measure.is_silent(t, v, min_amplitude=0.01, min_cycles=5),
 }
 
@@ -390,3 +512,62 @@ def test_bad_parameter(call, fault):
     t = uniform_time(2e-9)
     with pytest.raises(MeasureError, match=fault):
         call(t, sine(t, 0.3))
+
+
+# INPUT CHECKS
+
+def test_check_vector():
+    values = measure.check_vector([1, 2.5, -3], "values")
+    assert values.dtype == float
+    np.testing.assert_array_equal(values, [1.0, 2.5, -3.0])
+
+
+@pytest.mark.parametrize("values, fault", [
+    ("abc", "gain is not numeric"),
+    ([[1.0, 2.0], [3.0, 4.0]], r"gain must be one-dimensional, got shape \(2, 2\)"),
+    ([1.0, np.inf], "gain holds NaN or infinity"),
+    (None, r"gain must be one-dimensional, got shape \(\)"),
+])
+def test_check_vector_rejects(values, fault):
+    with pytest.raises(MeasureError, match=fault):
+        measure.check_vector(values, "gain")
+
+
+def test_check_trace_returns_both_arrays():
+    t, v = measure.check_trace([0, 1e-12, 3e-12], [0.5, -0.5, 1])
+    np.testing.assert_array_equal(t, [0.0, 1e-12, 3e-12])
+    np.testing.assert_array_equal(v, [0.5, -0.5, 1.0])
+
+
+def test_check_sequence():
+    np.testing.assert_array_equal(measure.check_sequence([3, 1]), [3.0, 1.0])
+    with pytest.raises(MeasureError, match="1 values, at least two"):
+        measure.check_sequence([3])
+
+
+@pytest.mark.parametrize("value, bounds, expected", [
+    ("0.5", {}, 0.5),
+    (0, {"minimum": 0}, 0.0),
+    (1e-3, {"above": 0, "below": 1}, 1e-3),
+    (-2, {"below": -1}, -2.0),
+])
+def test_check_scalar(value, bounds, expected):
+    assert measure.check_scalar(value, "limit", **bounds) == expected
+
+
+@pytest.mark.parametrize("value, bounds, fault", [
+    ("abc", {}, "limit is not a number: 'abc'"),
+    (None, {}, "limit is not a number: None"),
+    (np.inf, {}, "limit is not finite"),
+    (-1e-3, {"minimum": 0}, "limit is -0.001, it must be at least 0"),
+    (0, {"above": 0}, "limit is 0, it must be above 0"),
+    (1, {"below": 1}, "limit is 1, it must be below 1"),
+])
+def test_check_scalar_rejects(value, bounds, fault):
+    with pytest.raises(MeasureError, match=re.escape(fault)):
+        measure.check_scalar(value, "limit", **bounds)
+
+
+def test_no_private_input_checks():
+    for name in ("_vector", "_trace", "_sequence", "_scalar"):
+        assert not hasattr(measure, name)
