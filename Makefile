@@ -1,36 +1,70 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/spalm.toml
+CORE_CONFIG = signoff/spalm_core.toml
+CROSSINGS = benches/crossings.toml
 CORNERS = tt slow_cold fast_hot
+CROSSING_CORNERS = ss_hot_low ff_hot_low ff_cold_high tt_rc_high tt_rc_low ss_cold_rc_low ff_hot_low_rc_high
+GDS = build/layout/spalm_core.gds
+EXTRACTED = build/extracted/spalm_core_joined.spice
 
-.PHONY: setup tune startup check test signoff v2i-sweep noise clean
+.PHONY: setup layout extract tune startup noise core check test signoff v2i-sweep crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
 
-# tune sweep at typical, schematic
-tune: setup
+# the core's GDS, drawn by its script
+layout: $(GDS)
+
+$(GDS): layout/spalm_core.py
+	$(LAYOUT_PYTHON) layout/spalm_core.py $@
+
+# Magic's extraction of the core, with each device's fingers joined, is the
+# netlist that every row simulates
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) spice/spalm_core.sp spalm/fingers.py
+	signoff extract layout/extract.toml spalm_core
+	$(PYTHON) -m spalm.fingers build/extracted/spalm_core.spice $@
+
+# tune sweep at typical, extracted core
+tune: setup extract
 	signoff sim $(CONFIG) tune --corner tt
 
-startup: setup
+startup: setup extract
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
-# the measurement tests, then the whole sign-off run
-check: setup test signoff
+# phase-noise estimate and its terms at typical mid-band
+noise: setup extract
+	signoff sim $(CONFIG) model --corner tt
+
+# start-up of the drawn core alone at typical
+core: setup extract
+	signoff sim $(CORE_CONFIG) core --corner tt
+
+# the measurement tests, then the whole sign-off run of both configurations
+check: setup extract test signoff
 
 test:
 	$(PYTHON) -m pytest -q
 
 signoff:
-	@status=0; signoff run -v $(CONFIG) || status=$$?; \
+	@status=0; \
+	signoff run -v $(CONFIG) || status=$$?; \
+	signoff run -v $(CORE_CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # spalm_v2i DC transfer at each CI corner
 v2i-sweep: setup
 	for corner in $(CORNERS); do signoff sim $(CONFIG) v2i --corner $$corner || exit 1; done
 
-# tune-path noise referred to vtune, at typical (outside CI)
-noise:
-	signoff sim $(CONFIG) tune_noise --corner tt
+# each block's shortest bench at the crossings, outside CI
+crossings: setup extract
+	for bench in v2i buffer tune startup; do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build .pytest_cache

@@ -24,20 +24,25 @@ xcv1 vbm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vss, corner near 16 
 xcv2 vbm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF to vss
 
 * FOLD CURRENT REPLICA
-* A scaled copy of the degenerated native, biased at the reference voltage, sets ifold so that ifold tracks the resistor corner.
-xmrep nrd ibias nrs vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one finger of the transconductor
-xrrep1 nrs nr1 vss sky130_fd_pr__res_high_po w=4 l=10 $ four units in series, 8 times the degeneration
-xrrep2 nr1 nr2 vss sky130_fd_pr__res_high_po w=4 l=10 $ degeneration unit
-xrrep3 nr2 nr3 vss sky130_fd_pr__res_high_po w=4 l=10 $ degeneration unit
-xrrep4 nr3 vss vss sky130_fd_pr__res_high_po w=4 l=10 $ degeneration unit
-xrps vdd nps vss sky130_fd_pr__res_high_po w=2 l=7.7 $ 1.45 kohm, 0.24 V, ten times the ifold degeneration with a 1.5% trim
-xprep nrd npg nps vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3 $ 4 of the 40 ifold fingers
+* A scaled copy of the degenerated native stack, biased at the reference voltage, sets ifold so that ifold tracks the native and resistor corners.
+xmrep nrd ibias nrm vss sky130_fd_pr__nfet_03v3_nvt w=24 l=0.9 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ two fingers of the transconductor's upper device
+xmrep2 nrm ibias nrs vss sky130_fd_pr__nfet_03v3_nvt w=24 l=0.9 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ two fingers of its lower device
+xrrep1 nrs nr1 vss sky130_fd_pr__res_high_po w=4 l=11 $ four units in series, 16 times the degeneration
+xrrep2 nr1 nr2 vss sky130_fd_pr__res_high_po w=4 l=11 $ degeneration unit
+xrrep3 nr2 nr3 vss sky130_fd_pr__res_high_po w=4 l=11 $ degeneration unit
+xrrep4 nr3 vss vss sky130_fd_pr__res_high_po w=4 l=11 $ degeneration unit
+xrps vdd nps vss sky130_fd_pr__res_high_po w=4 l=11 $ 1 kohm, xrfs cut to 4 of its 81 um width
+xprep nrd npg nps vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=2 nf=8 ad=139.2 as=139.2 pd=964.64 ps=964.64 $ 8 of the 162 ifold fingers
 * The replica drain sits one weak-inversion lvt drop above the mirror gate, so the native replica stays saturated while the mirror gate is at the plain diode voltage.
-xpshift npg npg nrd nrd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 8 uA
+xpshift npg npg nrd nrd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=10 ad=58 as=58 pd=405.8 ps=405.8 $ deep in weak inversion at 8 uA, so xprep keeps about 150 mV over its saturation voltage at every corner
 xmshift npg ibias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1:10 copy, 8 uA through the level shift
-xrff npg npf vss sky130_fd_pr__res_high_po w=0.35 l=3000 $ 3 Mohm filter, ifold multiplies this gate by 10
-xcff vdd npf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 nf=50 ad=290 as=290 pd=2029 ps=2029 $ 34 pF gate capacitor, corner near 1.3 kHz with the ifold gate
-xrfs vdd nfs vss sky130_fd_pr__res_high_po w=20 l=7.5 $ 143 ohm, 0.23 V, halves the gate-noise gain of the output device
-xpfold ifold npf nfs vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=2 nf=40 ad=232 as=232 pd=1623 ps=1623 $ 1.6 mA at 0.38 V overdrive, long for flicker
+xrff npg npf vss sky130_fd_pr__res_high_po w=0.35 l=6000 $ 6 Mohm filter, ifold multiplies this gate by 20
+xcff vdd npf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 nf=50 ad=290 as=290 pd=2029 ps=2029 $ 27 pF gate capacitor, corner near 270 Hz with the 71 pF ifold gate at tt
+* At 1.62 V and 105 C the native needs the fold node near 1.15 V at the top of
+* the tune range, which leaves about 0.4 V for the degeneration drop and the
+* saturation voltage of xpfold together. The drop is kept small and xpfold is
+* made wide, and the tt output noise limits how far either can go.
+xrfs vdd nfs vss sky130_fd_pr__res_high_po w=81 l=11 $ 49 ohm, 0.16 V at tt
+xpfold ifold npf nfs vdd sky130_fd_pr__pfet_01v8_lvt w=9720 l=2 nf=162 ad=2818.8 as=2818.8 pd=19533.96 ps=19533.96 $ 3.2 mA at tt, wide for a saturation voltage of 0.16 V at tt and 0.2 V hot, long for flicker
 
 .ends spalm_bias

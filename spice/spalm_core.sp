@@ -34,7 +34,7 @@ xrmt7 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 * With en low this device carries the tail current past the pair, so the
 * output device stays saturated. A switch in the leg would leave it in triode,
 * and its gate charge, released at enable, moved the filtered gate by 0.2 V.
-xbypass xs en vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xbypass xs en vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
 * MILLER GATE COUPLING
 * Cc of 1 pF against about 0.15 pF at the gate keeps 85% of the tank swing.
@@ -68,10 +68,12 @@ xrlc3 vdd lc vss sky130_fd_pr__res_high_po w=5.73 l=1
 * MILLER TAIL
 * Degenerated low-threshold mirror: the resistors set most of the tail's
 * noise, and the lvt diode keeps the itune node low for the common-gate device
-* that feeds it. 2:5 in devices and resistor units.
-xdm itune itune dms vss sky130_fd_pr__nfet_01v8_lvt w=360 l=1 nf=36 ad=104.4 as=104.4 pd=740.88 ps=740.88
+* that feeds it. 4:5 in devices and resistor units.
+xdm itune itune dms vss sky130_fd_pr__nfet_01v8_lvt w=720 l=1 nf=72 ad=208.8 as=208.8 pd=1481.76 ps=1481.76
 xrdm1 dms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ 220 ohm unit
 xrdm2 dms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
+xrdm3 dms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
+xrdm4 dms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
 xmm mt itune mms vss sky130_fd_pr__nfet_01v8_lvt w=900 l=1 nf=90 ad=261 as=261 pd=1852.2 ps=1852.2 $ up to 3.4 mA at the band bottom
 xrmm1 mms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ five units in parallel, 44 ohm
 xrmm2 mms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
