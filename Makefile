@@ -11,7 +11,7 @@ EXTRACTED = build/extracted/spalm_core_joined.spice
 .PHONY: setup layout extract tune startup noise core check test signoff v2i-sweep crossings clean
 
 setup:
-	$(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -m pip install --quiet numpy pytest klayout
 
 # the core's GDS, drawn by its script
 layout: $(GDS)
