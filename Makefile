@@ -8,7 +8,7 @@ CROSSING_CORNERS = ss_hot_low ff_hot_low ff_cold_high tt_rc_high tt_rc_low ss_co
 GDS = build/layout/spalm_core.gds
 EXTRACTED = build/extracted/spalm_core_joined.spice
 
-.PHONY: setup layout extract tune startup noise core check test signoff v2i-sweep crossings clean
+.PHONY: setup layout layout-png extract tune startup noise core check test signoff v2i-sweep crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest klayout
@@ -18,6 +18,10 @@ layout: $(GDS)
 
 $(GDS): layout/spalm_core.py
 	$(LAYOUT_PYTHON) layout/spalm_core.py $@
+
+# the committed picture of the drawn core
+layout-png:
+	$(LAYOUT_PYTHON) layout/spalm_core.py $(GDS) doc/spalm_core_layout.png
 
 # Magic's extraction of the core, with each device's fingers joined, is the
 # netlist that every row simulates
@@ -58,11 +62,14 @@ signoff:
 v2i-sweep: setup
 	for corner in $(CORNERS); do signoff sim $(CONFIG) v2i --corner $$corner || exit 1; done
 
-# each block's shortest bench at the crossings, outside CI
+# each block's shortest bench at the crossings, outside CI; every run's logs
+# are kept in build/crossings/BENCH-CORNER
 crossings: setup extract
 	for bench in v2i buffer tune startup; do \
 	  for corner in $(CROSSING_CORNERS); do \
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || exit 1; \
+	    mkdir -p build/crossings/$$bench-$$corner; \
+	    cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/*.log build/crossings/$$bench-$$corner/; \
 	  done; \
 	done
 

@@ -2,9 +2,10 @@ Failure log
 ===========
 
 Each design failure met on the way, with its cause and fix. Figures come
-from the schematic simulations (scratch decks and `signoff sim` runs) made
-while designing, at the corner named. They describe the design as it was
-then, and the README holds the current figures.
+from the simulations (scratch decks and `signoff sim` runs) made while
+designing, at the corner named, on the schematic unless the entry says the
+extracted core. They describe the design as it was then, and the README
+holds the current figures.
 
 Core and tank
 -------------
@@ -113,3 +114,110 @@ Common-gate device near triode
   At 200 um the common-gate device ran near triode and pushed the native
   into triode at vtune = 1.2 V, so the replica tracking was off by up to
   4.5%. Fix: 800 um, saturated at mid-band with 0.12 V of overdrive.
+
+Tune points and start-up
+------------------------
+
+Tune points measured before they settled
+  Each tune point started from a 0.4 V .ic step across the tank. The step
+  left the Miller coupling capacitors charged away from their bias, and
+  they recharged through the 20 kohm gate resistors over about 23 ns, so
+  the frequency was still falling through the measured window (2.474 GHz
+  reported at tt, vtune 0.7 V, against 2.429 GHz settled). Fix: each point
+  starts from its own operating point with a 1 mA, 0.5 ns kick across the
+  tank, and the measurement fails a point whose two window halves differ by
+  more than 0.1%. The same design then read 2.2785, 2.4293 and 2.7675 GHz
+  at tt from 10 ns on, equal to its 200 ns values.
+
+Enable kick on the filtered cross-coupled tail gate
+  With the enable switch in the tail's output leg, the 1120 um tail device
+  sat in triode at zero current while en was low. At release its gate
+  charge moved the filtered gate by 0.2 V (1.086 to 1.285 V at tt), the
+  tail current rose by about half and the start settled 45 MHz above the
+  enabled reference, recovering only with the filter's 88 us time constant.
+  Fix: the switch is gone, and a pfet from vdd to the pair's common source,
+  on while en is low, carries the tail current past the pair, so the tail
+  device stays saturated. The gate now moves by 2 mV. The cost is the tail
+  current while en is low, in the README's pin table.
+
+Bypass too weak to stop the oscillation
+  A 20/0.5 um bypass pfet left the pair's common source low enough for the
+  pair to keep conducting with en low, and the tank swung 0.56 V peak
+  differential (tt). Fix: 60/0.15 um, which holds the common source near
+  vdd. The tune bench now fails when the tank swings with en low.
+
+Slow Miller mirror gate
+  A degenerated Miller tail mirror at L = 2 um put about 40 pF on the itune
+  node, whose small-signal resistance at the band top is several kohm. The
+  node recharged for tens of nanoseconds after the kick, and the band-top
+  point drifted by 305 ppm (tt) and 0.19% at slow_cold, past the 0.1%
+  limit. Fix: L = 1 um at the same W/L, with the degeneration setting most
+  of the noise, which brought the drift under 20 ppm.
+
+Phase noise
+-----------
+
+The estimate of the first landing's design, from the model bench at tt
+mid-band, was -88.6 dBc/Hz: core -107.6, tune path -103.8, cross-coupled
+tail -88.8, Miller gate bias -146.3 dBc/Hz. The attempts, each at tt on the
+schematic unless marked:
+
+Attempt 1, the tails as noise sources
+  The cross-coupled tail's gate was filtered (2 Mohm, 25 pF MOS capacitor)
+  and its output device made 800/2 um with 100 ohm of degeneration. The
+  Miller tail mirror became degenerated lvt devices (2:5). Result -105.1
+  dBc/Hz, with the tail at -118.8 and the tune path at -109.3. The core's
+  Leeson term (-107.6, noise factor 7.7 from .noise at the operating point)
+  was now the largest.
+
+Attempt 2, a narrower pair with more tail current
+  90 um pair devices with a 3.0 mA tail gave -104.8 dBc/Hz: the amplitude
+  rose 12%, but the band moved up 100 MHz, the loaded Q fell with it and
+  the core's term did not move. The fast_hot band bottom rose to
+  2.466 GHz, past the specification's 2.45 GHz.
+
+Attempt 3, swing within the Miller pair's voltage range
+  The pair went back to 120 um and the tail to 3.5 mA. A 43 ohm resistor
+  from vdd to the Miller coil's centre tap lowers the Miller drains in
+  proportion to the Miller current, which keeps the pair's largest Vds at
+  1.74 V at fast_hot instead of past 1.9 V. The Miller mirror went to
+  L = 1 um. Result -106.5 dBc/Hz. The tank coil then went from 8.8 to
+  9.5 nH to recentre the band (-107.4 dBc/Hz), and the V2I to twice its
+  transconductance with a 4:5 Miller mirror (-108.3 dBc/Hz). On the
+  extracted core, with the tank coil at 9.2 nH to keep the fast_hot band top
+  above 2.55 GHz, the estimate is -107.4 dBc/Hz, which meets the
+  specification's -105 dBc/Hz and the plan's -106 dBc/Hz target. The
+  -110 dBc/Hz stretch row is missed, and the core's Leeson term (-109.5
+  dBc/Hz) is its largest part.
+
+Drawn core
+----------
+
+Extracted core too slow to simulate
+  Magic writes each of the core's 401 transistor fingers as a device of its
+  own, and one start-up bench run took about 12 minutes at tt, which would
+  have put the 20-sample mismatch run alone past the CI time aim. Fix: the
+  extracted netlist's parallel fingers are joined into one device each
+  (spalm/fingers.py, widths, junction areas and perimeters summed, wiring
+  capacitors kept), and both configurations simulate that netlist. The
+  start-up run takes 76 s, with t90 within 0.002 ns and frequencies within
+  0.6 MHz of the unjoined netlist's.
+
+Band top at fast_hot after extraction
+  The extracted core carries about 130 fF on each tank node against the
+  61 fF of the schematic's estimate, and the fast_hot band top fell to
+  2.572 GHz, 0.9% above the specification's 2.55 GHz. Fix: the tank coil
+  went from 9.5 to 9.2 nH, which puts it at 2.621 GHz.
+
+V2I
+---
+
+Fold devices in triode at low supply and hot
+  The fold node, set by a supply divider, left xpfold (0.23 V of
+  degeneration) and the native at their saturation edge, and in triode at
+  slow_cold and at the 1.62 V, 105 C crossings. A fold node that follows
+  the native's source side fixed the CI corners, but with 0.31 V across
+  the fold degeneration, chosen for noise, the three 1.62 V, 105 C crossings
+  still read margins of -97 to -147 mV. Fix: xpfold three times wider and
+  its degeneration halved (0.16 V at tt), which gives at least 43 mV at
+  every corner and crossing for 16.7 pA/rtHz at itune (tt) against 13.1.

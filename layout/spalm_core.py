@@ -1,4 +1,5 @@
 import itertools
+import os
 import pathlib
 import sys
 
@@ -864,14 +865,31 @@ def draw_side(draw, sign, rows):
     return min(low_bottom, rb_y - 0.5), rb_y + rb_w / 2 + 0.5
 
 
-def main(path):
-    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+def render(gds, png, width=640, height=1200):
+    """A picture of the drawn core in the kit's layer colours."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(pathlib.Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), width, height)
+
+
+def main(argv):
+    if len(argv) not in (1, 2):
+        raise SystemExit("usage: spalm_core.py OUT.gds [OUT.png]")
+    path = pathlib.Path(argv[0])
+    path.parent.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("spalm_core")
     build_core(Drawing(layout, cell))
-    layout.write(path)
+    layout.write(str(path))
+    if len(argv) == 2:
+        render(path, argv[1])
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1:])

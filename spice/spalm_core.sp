@@ -1,8 +1,8 @@
 .subckt spalm_core vdd vss tp tn lp ln lc en vbm itail itune
 
 * CROSS-COUPLED PAIR
-* gm about 19 mS a side at 1.28 mA (tt), a small-signal loop gain of 2.5 at the
-* slow_cold band top
+* small-signal loop gain of 3.4 at the slow_cold band top, where the loaded Q
+* is lowest; each more micron of width costs band top
 xm1 tp tn xs vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
 xm2 tn tp xs vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
 
@@ -10,8 +10,8 @@ xm2 tn tp xs vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=2
 * The amplitude, and through the limiting Miller pair the frequency, follow
 * this current, so its gate is filtered far below 1 MHz and its output device
 * is long and degenerated. Diode and output share one resistor unit, 5 in
-* series against 5 in parallel, so the 1:25 ratio holds over the corners.
-xdt itail itail dts vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ one 16 um finger a side of the output's
+* series against 7 in parallel, so the 1:35 ratio holds over the corners.
+xdt itail itail dts vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ two of the output's 16 um fingers
 xrdt1 dts dt1 vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ 500 ohm unit
 xrdt2 dt1 dt2 vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 xrdt3 dt2 dt3 vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
@@ -21,15 +21,16 @@ xrtf1 itail tf1 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 2 Mohm filter in fo
 xrtf2 tf1 tf2 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ segment
 xrtf3 tf2 tf3 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ segment
 xrtf4 tf3 xg vss sky130_fd_pr__res_high_po w=0.35 l=500 $ segment
-xctf vss xg vss vss sky130_fd_pr__nfet_01v8 w=300 l=10 nf=10 ad=87 as=87 pd=605.8 ps=605.8 $ about 25 pF of gate, corner near 3 kHz
-xmt xs xg mts vss sky130_fd_pr__nfet_01v8 w=1120 l=2 nf=70 ad=324.8 as=324.8 pd=2280.6 ps=2280.6 $ 2.5 mA at about 0.16 V overdrive at slow_cold
-xrmt1 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ five units in parallel, 100 ohm
+xctf vss xg vss vss sky130_fd_pr__nfet_01v8 w=300 l=10 nf=10 ad=87 as=87 pd=605.8 ps=605.8 $ about 25 pF of gate, which with the tail's own puts the corner near 2 kHz
+xmt xs xg mts vss sky130_fd_pr__nfet_01v8 w=1120 l=2 nf=70 ad=324.8 as=324.8 pd=2280.6 ps=2280.6 $ 3.5 mA, 0.34 V over saturation at slow_cold
+xrmt1 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ seven units in parallel, 71 ohm, 0.25 V
 xrmt2 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 xrmt3 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 xrmt4 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 xrmt5 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 xrmt6 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 xrmt7 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
+
 * ENABLE BYPASS
 * With en low this device carries the tail current past the pair, so the
 * output device stays saturated. A switch in the leg would leave it in triode,
@@ -61,6 +62,9 @@ xrln1 dn ln vss sky130_fd_pr__res_high_po w=5.73 l=2.2
 xrln2 dn ln vss sky130_fd_pr__res_high_po w=5.73 l=2.2
 
 * MILLER COIL CENTRE TAP
+* Lowers the Miller drains in step with the Miller current, so the pair's
+* largest Vds at the fast_hot band bottom stays well inside the 1.95 V range
+* of the 1.8 V models.
 xrlc1 vdd lc vss sky130_fd_pr__res_high_po w=5.73 l=1 $ three in parallel, about 43 ohm
 xrlc2 vdd lc vss sky130_fd_pr__res_high_po w=5.73 l=1
 xrlc3 vdd lc vss sky130_fd_pr__res_high_po w=5.73 l=1
@@ -74,7 +78,7 @@ xrdm1 dms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ 220 ohm unit
 xrdm2 dms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
 xrdm3 dms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
 xrdm4 dms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
-xmm mt itune mms vss sky130_fd_pr__nfet_01v8_lvt w=900 l=1 nf=90 ad=261 as=261 pd=1852.2 ps=1852.2 $ up to 3.4 mA at the band bottom
+xmm mt itune mms vss sky130_fd_pr__nfet_01v8_lvt w=900 l=1 nf=90 ad=261 as=261 pd=1852.2 ps=1852.2 $ up to 3.6 mA at the tt band bottom
 xrmm1 mms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ five units in parallel, 44 ohm
 xrmm2 mms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
 xrmm3 mms vss vss sky130_fd_pr__res_high_po w=5.73 l=2.67 $ unit
