@@ -195,8 +195,9 @@ Drawn core
 
 Extracted core too slow to simulate
   Magic writes each of the core's 401 transistor fingers as a device of its
-  own, and one start-up bench run took about 12 minutes at tt, which would
-  have put the 20-sample mismatch run alone past the CI time aim. Fix: the
+  own, and the core bench's six transients took 25 minutes at tt (on a
+  machine busy with other runs), which would have put the 20-sample
+  mismatch run alone past the CI time aim. Fix: the
   extracted netlist's parallel fingers are joined into one device each
   (spalm/fingers.py, widths, junction areas and perimeters summed, wiring
   capacitors kept), and both configurations simulate that netlist. The
