@@ -5,13 +5,7 @@ from spalm import tune
 from spalm.measure import MeasureError, time_average
 from spalm.waveform import WaveformError, read_values
 
-
-def write_columns(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:<14}" for name in names)]
-    lines += [" ".join(f"{value: .9e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
+from columns import write_columns
 
 
 # AVERAGES AND VALUES

@@ -4,18 +4,12 @@ import pytest
 from spalm import startup
 from spalm.measure import MeasureError
 
+from columns import write_columns
+
 F_MAIN = 2.5e9
 TAU = 1.5e-9
 KICKED = 2e-3           # V of tank just after the 10 uA kick
 END = 0.6               # V of tank at the end of every run
-
-
-def write_columns(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:<14}" for name in names)]
-    lines += [" ".join(f"{value: .9e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def printed(output):
