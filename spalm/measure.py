@@ -261,6 +261,18 @@ def t90(t, v, t_release, window, min_amplitude, tolerance=0.05):
     return float(rise - t_release)
 
 
+# NOISE
+
+def less_in_power(total, excluded, what="noise"):
+    """A noise density with a share of it taken out, the two adding in power."""
+    total = check_scalar(total, f"{what} total", minimum=0.0)
+    excluded = check_scalar(excluded, f"{what} excluded share", minimum=0.0)
+    if excluded >= total:
+        raise MeasureError(
+            f"{what}: the excluded share {excluded:.4g} is not below the total {total:.4g}")
+    return float(np.sqrt(total ** 2 - excluded ** 2))
+
+
 # AVERAGES
 
 def time_average(t, v):

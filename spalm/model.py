@@ -3,7 +3,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from spalm import measure, phase_noise
 from spalm.tank import loaded_q_and_loop_gain, pair_conductance
@@ -191,19 +190,19 @@ save all
 noise v(miller_sense) vtune lin 1 {offset} {offset} 1
 print all > contributions_miller.txt
 let total = onoise_spectrum
-let bench = sqrt({bench_miller})
+let bench = sqrt({bench})
 echo "miller_total $&total" > noise.txt
 echo "miller_bench $&bench" >> noise.txt
 noise v(tank_sense) vtune lin 1 {offset} {offset} 1
 print all > contributions_xcp.txt
 let total = onoise_spectrum
-let bench = sqrt({bench_tank})
+let bench = sqrt({bench})
 echo "xcp_total $&total" >> noise.txt
 echo "xcp_bench $&bench" >> noise.txt
 noise v(xcore.gp) vtune lin 1 {offset} {offset} 1
 print all > contributions_gate.txt
 let total = onoise_spectrum
-let bench = sqrt({bench_gate})
+let bench = sqrt({bench})
 echo "gate_total $&total" >> noise.txt
 echo "gate_bench $&bench" >> noise.txt
 noise v(xcore.gp, xcore.gn) vtune lin 1 {offset} {offset} 1
@@ -229,7 +228,7 @@ noise v(tp, tn) iprobe lin 1 {carrier} {carrier} 1
 print all > contributions_tank.txt
 let gain = onoise_spectrum / inoise_spectrum
 let total = inoise_spectrum
-let bench = sqrt({bench_tank_noise}) / gain
+let bench = sqrt({bench}) / gain
 echo "tank_total $&total" > tank_noise.txt
 echo "tank_bench $&bench" >> tank_noise.txt
 .endc
@@ -307,21 +306,15 @@ def sensitivities(frequencies):
     }
 
 
-def own_noise(total, bench, what):
-    """Noise of the IP's own devices, with the bench's resistors taken out."""
-    power = total ** 2 - bench ** 2
-    if power <= 0:
-        raise ModelError(f"{what}: the bench's resistors carry all of its noise")
-    return float(np.sqrt(power))
-
-
 def estimate(operating, noise, tank, slopes, carrier, amplitude, temperature):
     """Every term at the offset, in dBc/Hz, with the figures it comes from."""
-    tune_noise = own_noise(noise["miller_total"], noise["miller_bench"], "Miller tail")
-    tail_noise = own_noise(noise["xcp_total"], noise["xcp_bench"], "cross-coupled tail")
-    gate_single = own_noise(noise["gate_total"], noise["gate_bench"], "Miller gate")
+    # the IP's own devices, with the bench's resistors taken out
+    own = measure.less_in_power
+    tune_noise = own(noise["miller_total"], noise["miller_bench"], "Miller tail noise")
+    tail_noise = own(noise["xcp_total"], noise["xcp_bench"], "cross-coupled tail noise")
+    gate_single = own(noise["gate_total"], noise["gate_bench"], "Miller gate noise")
     gate_noise = phase_noise.common_mode_density(gate_single, noise["gate_difference"])
-    tank_noise = own_noise(noise["tank_total"], noise["tank_bench"], "tank")
+    tank_noise = own(noise["tank_total"], noise["tank_bench"], "tank noise")
 
     relative_tune = tune_noise / operating["miller_tail"]
     relative_tail = tail_noise / operating["xcp_tail"]
@@ -369,8 +362,7 @@ def main():
         probed = instance_lines(instances, ports, PROBES)
         run(folder, "whole.sp", WHOLE.format(
             common=common, vtune=VTUNE, instances="\n".join(probed), offset=OFFSET,
-            offset_text=f"{OFFSET:g} Hz", bench_miller=bench_sum(BENCH),
-            bench_tank=bench_sum(BENCH), bench_gate=bench_sum(BENCH)))
+            offset_text=f"{OFFSET:g} Hz", bench=bench_sum(BENCH)))
 
         operating = read_values(folder / "operating.txt")
         if abs(operating["offset"]) > 1e-3:
@@ -387,7 +379,7 @@ def main():
         plain = instance_lines(instances, ports)
         run(folder, "tank_noise.sp", TANK_NOISE.format(
             common=common, vtune=VTUNE, instances="\n".join(plain), carrier=f"{carrier:.6e}",
-            bench_tank_noise=bench_sum(BENCH)))
+            bench=bench_sum(BENCH)))
         noise = read_values(folder / "noise.txt") | read_values(folder / "tank_noise.txt")
 
         nominal = {"itail": operating["itail"], "itune": operating["itune"],

@@ -78,10 +78,7 @@ def noise_figure(total, excluded):
     Both inputs are noise densities at the same point in A/rtHz, adding in power."""
     total = measure.check_scalar(total, "total noise", above=0.0)
     excluded = measure.check_scalar(excluded, "excluded noise", minimum=0.0)
-    if excluded > total:
-        raise measure.MeasureError(
-            f"the excluded noise {excluded:.4g} A/rtHz exceeds the total {total:.4g} A/rtHz")
-    return ("itune_noise_pa", 1e12 * float(np.sqrt(total**2 - excluded**2)))
+    return ("itune_noise_pa", 1e12 * measure.less_in_power(total, excluded, "itune noise"))
 
 
 def measure_run(folder):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from spalm import tune
-from spalm.measure import MeasureError, time_average
+from spalm.measure import time_average
 from spalm.waveform import WaveformError, read_values
 
 from columns import write_columns

@@ -571,3 +571,24 @@ def test_check_scalar_rejects(value, bounds, fault):
 def test_no_private_input_checks():
     for name in ("_vector", "_trace", "_sequence", "_scalar"):
         assert not hasattr(measure, name)
+
+
+# NOISE IN POWER
+
+def test_less_in_power_takes_a_share_out():
+    assert measure.less_in_power(5e-9, 3e-9) == pytest.approx(4e-9)
+    assert measure.less_in_power(5e-9, 0.0) == pytest.approx(5e-9)
+
+
+@pytest.mark.parametrize("total, excluded", [(3e-9, 5e-9), (3e-9, 3e-9)])
+def test_less_in_power_refuses_a_share_as_large_as_the_total(total, excluded):
+    with pytest.raises(measure.MeasureError, match="tank: the excluded share .* is not below the total"):
+        measure.less_in_power(total, excluded, "tank")
+
+
+@pytest.mark.parametrize("total, excluded, message", [
+    (float("nan"), 1e-9, "total is not finite"), (5e-9, -1e-9, "excluded share is -1e-09"),
+    ("abc", 1e-9, "total is not a number")])
+def test_less_in_power_rejects_garbage(total, excluded, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.less_in_power(total, excluded)

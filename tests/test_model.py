@@ -105,12 +105,6 @@ def test_sensitivities_from_central_differences():
     assert slopes["gate_bias"] == pytest.approx(0.2e6 / (2 * model.VBM_STEP))
 
 
-def test_own_noise_takes_the_bench_out():
-    assert model.own_noise(5e-9, 3e-9, "x") == pytest.approx(4e-9)
-    with pytest.raises(ModelError, match="bench's resistors carry all"):
-        model.own_noise(3e-9, 3e-9, "x")
-
-
 def test_estimate_sums_its_terms():
     operating = {"miller_tail": 2e-3, "xcp_tail": 3.5e-3}
     noise = {"miller_total": 5e-11, "miller_bench": 3e-11,          # 40 pA own, 2e-8 relative

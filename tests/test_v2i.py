@@ -161,7 +161,8 @@ def test_noise_takes_out_the_excluded_share_in_power():
 
 
 @pytest.mark.parametrize("total, excluded, message", [
-    (3e-12, 5e-12, "exceeds the total"),
+    (3e-12, 5e-12, "is not below the total"),
+    (3e-12, 3e-12, "is not below the total"),
     (0.0, 0.0, "total noise is 0, it must be above 0"),
     (5e-12, -1e-12, "excluded noise is -1e-12, it must be at least 0"),
     (float("nan"), 1e-12, "total noise is not finite"),
