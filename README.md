@@ -37,7 +37,7 @@ Spalm has no feedback amplifier and no self-biased block (ibias comes from the b
 
 ## Results
 
-Every figure below is from the CI run of commit 5f6ac97 (`.ci/run` on a clean clone with an empty HOME, `signoff run` of signoff/spalm.toml and signoff/spalm_core.toml, reports in build/signoff/spalm/ and build/signoff/spalm_core/), unless a row says otherwise. The CI run of commit bdbd72c, which changed only tests and documents, gave every row the same figure. The core is the extracted layout (Magic, capacitance only, its parallel fingers joined), and the bias, V2I, buffer and coils are schematics, which signoff's report calls "met on the schematic" because they are not drawn. The figure in brackets is the same bench on the core's schematic (`signoff sim --schematic` on the same commit), which carries no wiring of its own now that the core is drawn, so the bracket shows how far extraction moved each figure.
+Every figure below is from the CI run of commit 5f6ac97 (`.ci/run` on a clean clone with an empty HOME, `signoff run` of signoff/spalm.toml and signoff/spalm_core.toml, reports in build/signoff/spalm/ and build/signoff/spalm_core/), unless a row says otherwise. The CI run of commit 7126dac, which changed only tests, documents and the noise arithmetic's shared helper, gave every row the same figure (make check 392 s). The core is the extracted layout (Magic, capacitance only, its parallel fingers joined), and the bias, V2I, buffer and coils are schematics, which signoff's report calls "met on the schematic" because they are not drawn. The figure in brackets is the same bench on the core's schematic (`signoff sim --schematic` on the same commit), which carries no wiring of its own now that the core is drawn, so the bracket shows how far extraction moved each figure.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
