@@ -7,11 +7,12 @@ CORNERS = tt slow_cold fast_hot
 CROSSING_CORNERS = ss_hot_low ff_hot_low ff_cold_high tt_rc_high tt_rc_low ss_cold_rc_low ff_hot_low_rc_high
 GDS = build/layout/spalm_core.gds
 EXTRACTED = build/extracted/spalm_core_joined.spice
+OSDI = build/model/spalm.osdi
 
-.PHONY: setup layout layout-png extract tune startup noise core check test signoff v2i-sweep crossings clean
+.PHONY: setup layout layout-png extract model tune startup noise core check test signoff v2i-sweep crossings datasheet clean
 
 setup:
-	$(PYTHON) -m pip install --quiet numpy pytest klayout
+	$(PYTHON) -m pip install --quiet numpy pytest klayout matplotlib
 
 # the core's GDS, drawn by its script
 layout: $(GDS)
@@ -31,15 +32,23 @@ $(EXTRACTED): $(GDS) spice/spalm_core.sp spalm/fingers.py
 	signoff extract layout/extract.toml spalm_core
 	$(PYTHON) -m spalm.fingers build/extracted/spalm_core.spice $@
 
+# the Verilog-A model, compiled by OpenVAF; every simulation of
+# signoff/spalm.toml loads it
+model: $(OSDI)
+
+$(OSDI): model/spalm.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # tune sweep at typical, extracted core
-tune: setup extract
+tune: setup extract model
 	signoff sim $(CONFIG) tune --corner tt
 
-startup: setup extract
+startup: setup extract model
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
 # phase-noise estimate and its terms at typical mid-band
-noise: setup extract
+noise: setup extract model
 	signoff sim $(CONFIG) model --corner tt
 
 # start-up of the drawn core alone at typical
@@ -47,7 +56,7 @@ core: setup extract
 	signoff sim $(CORE_CONFIG) core --corner tt
 
 # the measurement tests, then the whole sign-off run of both configurations
-check: setup extract test signoff
+check: setup extract model test signoff
 
 test:
 	$(PYTHON) -m pytest -q
@@ -59,12 +68,12 @@ signoff:
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # spalm_v2i DC transfer at each CI corner
-v2i-sweep: setup
+v2i-sweep: setup model
 	for corner in $(CORNERS); do signoff sim $(CONFIG) v2i --corner $$corner || exit 1; done
 
 # each block's shortest bench at the crossings, outside CI; every run's logs
 # are kept in build/crossings/BENCH-CORNER
-crossings: setup extract
+crossings: setup extract model
 	for bench in v2i buffer tune startup; do \
 	  for corner in $(CROSSING_CORNERS); do \
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || exit 1; \
@@ -72,6 +81,12 @@ crossings: setup extract
 	    cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/*.log build/crossings/$$bench-$$corner/; \
 	  done; \
 	done
+
+# the datasheet and its plots from the sign-off run left in build/signoff
+RUN ?= CI run of commit $(shell git rev-parse --short HEAD)
+
+datasheet: setup
+	$(PYTHON) -m spalm.datasheet --run "$(RUN)"
 
 clean:
 	rm -rf build .pytest_cache

@@ -222,3 +222,34 @@ Fold devices in triode at low supply and hot
   still read margins of -97 to -147 mV. Fix: xpfold three times wider and
   its degeneration halved (0.16 V at tt), which gives at least 43 mV at
   every corner and crossing for 16.7 pA/rtHz at itune (tt) against 13.1.
+
+Behavioural model
+-----------------
+
+Phase node with no operating point
+  The model's phase node is a ddt integrator, so the operating point has no
+  equation for it. ngspice flags the transient's own operating point as a
+  transient analysis, so analysis("static") cannot hold the node there, and
+  gmin put it near 2.4e12 V, which stopped the first time step. Fix: a unit
+  conductance on the node while $abstime is zero, which holds the phase at
+  the operating point and nowhere else.
+
+Model frequency 0.44% low at mid-band
+  The first model bench fitted the frequency as a cubic in itune through
+  four core runs released by en, and read 2.4359 GHz against 2.4465 GHz
+  for the whole IP at tt. Two causes. The enable edge kicks the cross-coupled
+  tail's filtered gate, which takes far longer than the run to recover, so
+  each released run sat 0.18% low. And a cubic in itune bends too little
+  between the band-end points. Fix: the frequency comes from runs held
+  enabled, the released runs give only the start-up time, and 1/f^2 is the
+  cubic, in the square root of itune, because the Miller capacitance follows
+  the pair's gm. The error fell to 0.046% at tt, 0.004% at slow_cold and
+  0.015% at fast_hot (scratch runs of the model bench before the CI run).
+
+Noise sweep read its integrated plot
+  The model bench's .noise runs moved from one offset to a decade sweep, and
+  ngspice then leaves the integrated noise as the current plot and keeps no
+  per-device spectra unless a summary count is given. The bench read no
+  onoise_spectrum and stopped. Fix: each sweep gives a summary count and
+  steps back to its spectra with setplot previous.
+

@@ -3,25 +3,46 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 
-from spalm import measure, phase_noise
+from spalm import fit, measure, phase_noise
 from spalm.tank import loaded_q_and_loop_gain, pair_conductance
 from spalm.waveform import WaveformError, read_values, read_waveform, window
 
 TOP = Path(__file__).resolve().parent.parent / "spice" / "spalm.sp"
-VTUNE = 0.7             # mid-band
+VTUNE = 0.7             # V, mid-band, where the model is compared
+TUNE_RANGE = (0.2, 1.2)
+SWEEP = (0.15, 1.25, 0.1)  # V2I sweep, which steps past VTUNE
+CORE_POINTS = (0.2, 0.45, 0.95, 1.2)  # V, tune voltages whose itune the core is fed
 OFFSET = 1e6            # Hz, the offset the specification names
-SETTLE = 10e-9          # each transient is measured from here to its end
+OFFSETS = (1e4, 1e5, 1e6, 1e7)
+RELEASE = 2e-9          # enable edge and kick of the core runs
+QUIET_FROM = 0.5e-9     # start of the en-low current window
+SETTLE = 12e-9          # each transient is measured from here to its end
+STOP = 30e-9
+WINDOW = 8e-9           # settling window of the start-up time
+END_SHARE = 0.5         # least end amplitude, as a share of the settled one
+QUIET_SHARE = 0.05      # largest swing before release, as a share of the settled one
 MAX_DRIFT = 1e-3        # largest share the frequency may move between the window's halves
-STEP = 0.02             # relative step of each tail current for its sensitivity
+STEP = 0.02             # relative step of the cross-coupled tail current
 VBM_STEP = 0.01         # V step of the Miller gate bias
+PUSH_STEP = 0.05        # V step of vdd for the pushing
+IBIAS = 100e-6
+LOAD = 50               # ohm, each side of the receiver
 BENCH = ("rref", "rtune", "rloadp", "rloadn")
 DETACHED = ("spalm_bias", "spalm_v2i", "spalm_v2i_wires")
+BUFFER = ("spalm_buffer", "spalm_buffer_wires")
 PROBES = {
     "xtank": {"ct": "tank_ct"},
     "xmiller": {"ct": "miller_ct"},
     "xcore": {"itail": "core_itail", "itune": "core_itune"},
     "xbuffer": {"ibuf": "buffer_ibuf"},
+}
+TRANSFER_PROBES = {
+    "xcore": {"itail": "core_itail", "itune": "core_itune"},
+    "xbuffer": {"ibuf": "buffer_ibuf"},
+    "xbias": {"vdd": "tune_supply"},
+    "xv2i": {"vdd": "tune_supply"},
 }
 
 
@@ -114,45 +135,199 @@ COMMON = """\
 .include {netlist}
 .include top_definitions.sp
 vdd vdd 0 {{vdd}}
-ven ensrc 0 {{vdd}}
-ren ensrc en 1k
 * 100 ohm differential receiver, centre-tapped to ground
 rloadp outp 0 50
 rloadn outn 0 50
-* small-signal probe and start kick across the tank
-iprobe tn tp dc 0 ac 1
+"""
+
+# en held high and the 100 uA reference, for the decks of the whole IP
+PINS = """\
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+iref vdd ibias 100u
+rref vdd ibias 1meg"""
+
+# the bias currents into the core and buffer, read through 0 V sources
+SENSES = """\
+vsense_itail itail core_itail 0
+vsense_itune itune core_itune 0
+vsense_ibuf ibuf buffer_ibuf 0"""
+
+BIAS_READS = """\
+let itail = i(vsense_itail)
+let itune = i(vsense_itune)
+let ibuf = i(vsense_ibuf)
+let vbm = v(vbm)"""
+
+SAVE_SETTINGS = """\
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+"""
+
+TRANSFER = """\
+model: V2I transfer into the IP at DC
+{common}
+{pins}
+vtune vtune 0 dc {vtune} ac 1
+{instances}
+{senses}
+* the tune path's own supply
+vsense_tune vdd tune_supply 0
+
+.control
+{save_settings}
+dc vtune {start} {stop} {step}
+{bias_reads}
+let vibias = v(ibias)
+let idd_tune = i(vsense_tune)
+wrdata transfer.dat itune itail ibuf vbm vibias idd_tune
+destroy all
+
+* TUNE INPUT CAPACITANCE
+{capacitance}
+.endc
+.end
+"""
+
+CAPACITANCE = """\
+alter vtune dc = {vtune}
+ac lin 1 {frequency} {frequency}
+let c = -imag(i(vtune)) / (2 * pi * {frequency})
+echo "c_tune_{label} $&c" {redirect} capacitance.txt
+destroy all
+"""
+
+ALONE = """\
+model: core and buffer at bench tail currents
+{common}
+{enable}
+* the bench's currents come from their own supply, so i(vdd) is the IP's
+vbench vbench 0 {{vdd}}
+iitail vbench itail dc 100u
+ritail vbench itail 1meg
+iitune vbench itune dc 1m
+ritune vbench itune 1meg
+iibuf vbench ibuf dc 100u
+ribuf vbench ibuf 1meg
+vvbm vbmsrc 0 dc 1
+rvbm vbmsrc vbm 1meg
+cvbm vbm 0 10p
+{instances}
+
+.control
+{save_settings}
+save tp tn outp outn vdd#branch
+{cases}
+.endc
+.end
+"""
+
+# held from the start, with a 1 mA kick, for steady frequency and swing
+STEADY = """\
+ven ensrc 0 {{vdd}}
+ren ensrc en 1k
 ikick tn tp dc 0 pulse(0 1m 0.1n 10p 10p 0.5n 1)
+"""
+
+# The start-up runs release en with a 10 uA kick. Their frequency is not used,
+# because the tail's filtered gate takes far longer than the run to recover
+# from the enable edge.
+RELEASED = """\
+ven ensrc 0 pulse(0 {{vdd}} {release} 50p 50p 1 2)
+ren ensrc en 1k
+ikick tn tp dc 0 pulse(0 10u {release} 10p 10p 0.5n 1)
+"""
+
+CASE = """\
+alter iitail dc = {itail}
+alter iitune dc = {itune}
+alter iibuf dc = {ibuf}
+alter vvbm dc = {vbm}
+tran 2p {stop} 0 2p
+let tank = v(tp) - v(tn)
+let out = v(outp) - v(outn)
+let idd = -i(vdd)
+wrdata alone_{name}.dat tank out idd
+destroy all
+"""
+
+OUTPUT = """\
+model: buffer output impedance
+.include {header}
+.include {netlist}
+.include top_definitions.sp
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+iibuf vdd ibuf dc {ibuf}
+ribuf vdd ibuf 1meg
+* tank nodes at the coil's centre-tap level, the other side loaded
+vtp tp 0 {{vdd}}
+vtn tn 0 {{vdd}}
+rloadn outn 0 50
+iprobe 0 outp dc 0 ac 1
+{instances}
+
+.control
+{save_settings}
+ac lin 91 1.8g 3.6g
+let zre = real(v(outp))
+let zim = imag(v(outp))
+wrdata output.dat zre zim
+.endc
+.end
+"""
+
+MODEL = """\
+model: Verilog-A model at mid-band
+.include {header}
+vdd vdd 0 {{vdd}}
+iref vdd ibias 100u
+rref vdd ibias 1meg
+ven ensrc 0 pulse(0 {{vdd}} {release} 50p 50p 1 2)
+ren ensrc en 1k
+vtune tunesrc 0 dc {vtune}
+rtune tunesrc vtune 1k
+nspalm vdd 0 ibias en vtune outp outn spalm_model
+rloadp outp 0 50
+rloadn outn 0 50
+.model spalm_model spalm
+{parameters}
+
+.control
+{save_settings}
+tran 2p {stop} 0 2p
+let out = v(outp) - v(outn)
+let idd = -i(vdd)
+wrdata model.dat out idd
+.endc
+.end
 """
 
 WHOLE = """\
 model: whole IP at mid-band
 {common}
-iref vdd ibias 100u
-rref vdd ibias 1meg
+{pins}
 vtune tunesrc 0 dc {vtune} ac 1
 rtune tunesrc vtune 1k
+* small-signal probe and a 1 mA start kick across the tank
+iprobe tn tp dc 0 ac 1
+ikick tn tp dc 0 pulse(0 1m 0.1n 10p 10p 0.5n 1)
 {instances}
 * tail currents read through 0 V sources at the coil centre taps
 vsense_tank vdd tank_ct 0
 vsense_miller lc miller_ct 0
 htank tank_sense 0 vsense_tank 1
 hmiller miller_sense 0 vsense_miller 1
-vsense_itail itail core_itail 0
-vsense_itune itune core_itune 0
-vsense_ibuf ibuf buffer_ibuf 0
+{senses}
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
+{save_settings}
 
 * OPERATING POINT
 op
 let offset = v(tp) - v(tn)
-let itail = i(vsense_itail)
-let itune = i(vsense_itune)
-let ibuf = i(vsense_ibuf)
-let vbm = v(vbm)
+{bias_reads}
 let xcp_tail = i(vsense_tank)
 let miller_tail = i(vsense_miller)
 let coil_r = @r.xtank.ra[resistance] + @r.xtank.rb[resistance]
@@ -167,10 +342,12 @@ echo "coil_r $&coil_r" >> operating.txt
 destroy all
 
 * LIMIT CYCLE
-save tp tn
-tran 2p 30n 0 2p
+save tp tn outp outn vdd#branch
+tran 2p {stop} 0 2p
 let tank = v(tp) - v(tn)
-wrdata whole.dat tank
+let out = v(outp) - v(outn)
+let idd = -i(vdd)
+wrdata whole.dat tank out idd
 destroy all
 
 * TANK ADMITTANCE
@@ -185,40 +362,57 @@ let yim = imag(1 / zdiff)
 wrdata admittance.dat yre yim
 destroy all
 
-* LOW-FREQUENCY NOISE AT {offset_text}
+* LOW-FREQUENCY NOISE
+* A sweep leaves its integrated noise as the current plot, so each run steps
+* back to its spectra.
 save all
-noise v(miller_sense) vtune lin 1 {offset} {offset} 1
+noise v(miller_sense) vtune dec 1 {first_offset} {last_offset} 1
+setplot previous
 print all > contributions_miller.txt
 let total = onoise_spectrum
 let bench = sqrt({bench})
-echo "miller_total $&total" > noise.txt
-echo "miller_bench $&bench" >> noise.txt
-noise v(tank_sense) vtune lin 1 {offset} {offset} 1
+wrdata noise_miller.dat total bench
+noise v(tank_sense) vtune dec 1 {first_offset} {last_offset} 1
+setplot previous
 print all > contributions_xcp.txt
 let total = onoise_spectrum
 let bench = sqrt({bench})
-echo "xcp_total $&total" >> noise.txt
-echo "xcp_bench $&bench" >> noise.txt
-noise v(xcore.gp) vtune lin 1 {offset} {offset} 1
+wrdata noise_xcp.dat total bench
+noise v(xcore.gp) vtune dec 1 {first_offset} {last_offset} 1
+setplot previous
 print all > contributions_gate.txt
 let total = onoise_spectrum
 let bench = sqrt({bench})
-echo "gate_total $&total" >> noise.txt
-echo "gate_bench $&bench" >> noise.txt
-noise v(xcore.gp, xcore.gn) vtune lin 1 {offset} {offset} 1
-let total = onoise_spectrum
-echo "gate_difference $&total" >> noise.txt
+wrdata noise_gate.dat total bench
+noise v(xcore.gp, xcore.gn) vtune dec 1 {first_offset} {last_offset} 1
+setplot previous
+let difference = onoise_spectrum
+wrdata noise_gate_difference.dat difference
+destroy all
+
+* PUSHING
+save tp tn
+{pushing}
 .endc
 .end
+"""
+
+PUSH = """\
+alter vdd dc = {vdd}
+alter ven dc = {vdd}
+tran 2p {stop} 0 2p
+let tank = v(tp) - v(tn)
+wrdata whole_{name}.dat tank
+destroy all
 """
 
 TANK_NOISE = """\
 model: tank noise at the carrier
 {common}
-iref vdd ibias 100u
-rref vdd ibias 1meg
+{pins}
 vtune tunesrc 0 dc {vtune}
 rtune tunesrc vtune 1k
+iprobe tn tp dc 0 ac 1
 {instances}
 
 .control
@@ -233,40 +427,6 @@ echo "tank_total $&total" > tank_noise.txt
 echo "tank_bench $&bench" >> tank_noise.txt
 .endc
 .end
-"""
-
-ALONE = """\
-model: core alone with bench tail currents
-{common}
-iitail vdd itail dc {itail}
-ritail vdd itail 1meg
-iitune vdd itune dc {itune}
-ritune vdd itune 1meg
-iibuf vdd ibuf dc {ibuf}
-ribuf vdd ibuf 1meg
-vvbm vbmsrc 0 dc {vbm}
-rvbm vbmsrc vbm 1meg
-cvbm vbm 0 10p
-{instances}
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-save tp tn
-{cases}
-.endc
-.end
-"""
-
-CASE = """\
-alter iitail dc = {itail}
-alter iitune dc = {itune}
-alter vvbm dc = {vbm}
-tran 2p 30n 0 2p
-let tank = v(tp) - v(tn)
-wrdata alone_{name}.dat tank
-destroy all
 """
 
 
@@ -287,12 +447,129 @@ def run(folder, deck_name, text):
         raise ModelError(f"{deck_name}: ngspice failed ({detail}); see {log}")
 
 
-def settled(path):
-    data = window(read_waveform(path, ("tank",)), SETTLE)
-    t, tank = data["time"], data["tank"]
-    frequency, drift = measure.settled_frequency(t, tank, MAX_DRIFT)
-    amplitude = measure.peak_amplitude(t, tank)
+def settled(path, column="tank", start=SETTLE):
+    data = window(read_waveform(path, (column,)), start)
+    t, signal = data["time"], data[column]
+    frequency, drift = measure.settled_frequency(t, signal, MAX_DRIFT)
+    amplitude = measure.peak_amplitude(t, signal)
     return frequency, amplitude, drift
+
+
+def steady(path):
+    """Settled frequency, swings and supply current of a run held enabled."""
+    data = window(read_waveform(path, ("tank", "out", "idd")), SETTLE)
+    t = data["time"]
+    frequency, drift = measure.settled_frequency(t, data["tank"], MAX_DRIFT)
+    return {
+        "frequency": frequency,
+        "drift": drift,
+        "amplitude": measure.peak_amplitude(t, data["tank"]),
+        "out": measure.peak_amplitude(t, data["out"]),
+        "idd_on": measure.time_average(t, data["idd"]),
+    }
+
+
+def start_up(path):
+    """t90 after the enable edge at RELEASE and the supply current before it."""
+    data = read_waveform(path, ("tank", "idd"))
+    t, tank = data["time"], data["tank"]
+    end = window(data, SETTLE)
+    amplitude = measure.peak_amplitude(end["time"], end["tank"])
+    measure.quiet_until(t, tank, RELEASE, QUIET_SHARE * amplitude)
+    before = window(data, QUIET_FROM, RELEASE)
+    return {
+        "t90": measure.t90(t, tank, RELEASE, WINDOW, END_SHARE * amplitude),
+        "idd_off": measure.time_average(before["time"], before["idd"]),
+    }
+
+
+# MODEL PARAMETERS
+
+def transfer_curve(path):
+    data = read_waveform(path, ("itune", "itail", "ibuf", "vbm", "vibias", "idd_tune"),
+                         scale="v-sweep")
+    if np.any(np.isclose(data["v-sweep"], VTUNE)):
+        raise ModelError(f"the V2I sweep holds vtune = {VTUNE} V, the point the model is "
+                         "compared at")
+    return data
+
+
+def point_bias(transfer, vtune, itune_fit):
+    """Bench currents for the core at one tune voltage, from the V2I run."""
+    sweep = transfer["v-sweep"]
+    return {
+        "itune": fit.cubic(itune_fit, vtune - VTUNE),
+        "itail": fit.interpolate(vtune, sweep, transfer["itail"], "itail"),
+        "ibuf": fit.interpolate(vtune, sweep, transfer["ibuf"], "ibuf"),
+        "vbm": fit.interpolate(vtune, sweep, transfer["vbm"], "vbm"),
+        "idd_tune": fit.interpolate(vtune, sweep, transfer["idd_tune"], "tune path supply"),
+    }
+
+
+def output_impedance(path, frequency):
+    data = read_waveform(path, ("zre", "zim"), scale="frequency")
+    sweep = data["frequency"]
+    impedance = complex(fit.interpolate(frequency, sweep, data["zre"], "output resistance"),
+                        fit.interpolate(frequency, sweep, data["zim"], "output reactance"))
+    return fit.series_rc(impedance, frequency)
+
+
+def model_parameters(transfer, points, itune_fit, r_out, c_out, capacitance):
+    """The Verilog-A parameters from the V2I run, the core points and the buffer run."""
+    itune_mid = itune_fit[0]
+    itunes = [point["bias"]["itune"] for point in points]
+    roots = np.sqrt(itunes)
+    period_fit = fit.cubic_about(roots, [point["frequency"] ** -2 for point in points],
+                                 np.sqrt(itune_mid))
+    swings = [fit.open_circuit_swing(point["out"], r_out, c_out, LOAD, point["frequency"])
+              for point in points]
+    swing_fit = fit.cubic_about(itunes, swings, itune_mid)
+    parameters = {"vtune_min": TUNE_RANGE[0], "vtune_max": TUNE_RANGE[1], "vtune_mid": VTUNE}
+    parameters |= {f"itune_{k}": value for k, value in enumerate(itune_fit)}
+    parameters["itune_mid"] = itune_mid
+    parameters |= {f"period_{k}": value for k, value in enumerate(period_fit)}
+    parameters |= {f"swing_{k}": value for k, value in enumerate(swing_fit)}
+    parameters |= {
+        "t_start": max(point["t90"] for point in points),
+        "r_out": r_out,
+        "c_out": c_out,
+        "idd_on": np.mean([point["idd_on"] + point["bias"]["idd_tune"] for point in points]),
+        "idd_off": np.mean([point["idd_off"] + point["bias"]["idd_tune"] for point in points]),
+        "r_ibias": float(np.mean(transfer["vibias"])) / IBIAS,
+        "c_tune": np.mean(list(capacitance.values())),
+    }
+    for name in ("r_out", "c_out", "t_start", "r_ibias", "c_tune", "period_0", "swing_0"):
+        measure.check_scalar(parameters[name], f"model parameter {name}", above=0.0)
+    return {name: float(value) for name, value in parameters.items()}
+
+
+def model_card(parameters):
+    return "\n".join(f"+ {name}={value:.10e}" for name, value in parameters.items())
+
+
+def model_frequency(parameters, itune):
+    if not itune > 0:
+        raise ModelError(f"the model's itune is {itune:.4g} A, so it has no frequency")
+    period = fit.cubic([parameters[f"period_{k}"] for k in range(4)],
+                       np.sqrt(itune) - np.sqrt(parameters["itune_mid"]))
+    if not period > 0:
+        raise ModelError(f"the model's 1/f^2 is {period:.4g} s^2 at itune = {itune:.4g} A")
+    return period ** -0.5
+
+
+def tuning_gain(parameters, vtune):
+    """The model's own df/dvtune and df/d(relative itune) at vtune, inside its range."""
+    itune_fit = [parameters[f"itune_{k}"] for k in range(4)]
+    period_fit = [parameters[f"period_{k}"] for k in range(4)]
+    u = vtune - parameters["vtune_mid"]
+    itune = fit.cubic(itune_fit, u)
+    frequency = model_frequency(parameters, itune)
+    root = np.sqrt(itune)
+
+    # f = P^-1/2 with P cubic in sqrt(itune)
+    slope = fit.cubic_slope(period_fit, root - np.sqrt(parameters["itune_mid"]))
+    per_itune = -0.5 * frequency ** 3 * slope / (2 * root)
+    return {"per_volt": per_itune * fit.cubic_slope(itune_fit, u), "per_share": per_itune * itune}
 
 
 # ESTIMATE
@@ -300,57 +577,58 @@ def settled(path):
 def sensitivities(frequencies):
     """Frequency per unit relative tail current and per volt of vbm, by central differences."""
     return {
-        "tune": (frequencies["itune_up"] - frequencies["itune_down"]) / (2 * STEP),
         "xcp_tail": (frequencies["itail_up"] - frequencies["itail_down"]) / (2 * STEP),
         "gate_bias": (frequencies["vbm_up"] - frequencies["vbm_down"]) / (2 * VBM_STEP),
     }
 
 
-def estimate(operating, noise, tank, slopes, carrier, amplitude, temperature):
-    """Every term at the offset, in dBc/Hz, with the figures it comes from."""
+def noise_at(spectra, offset):
+    """Every low-frequency noise density at one offset of the noise runs."""
+    values = {}
+    for name, data in spectra.items():
+        hits = np.flatnonzero(np.isclose(data["frequency"], offset, rtol=1e-6))
+        if hits.size != 1:
+            raise ModelError(f"the {name} noise run has no single point at {offset:g} Hz")
+        for column, series in data.items():
+            if column != "frequency":
+                values[f"{name}_{column}"] = float(series[hits[0]])
+    return values
+
+
+def estimate(operating, noise, tank_noise, tank, slopes, carrier, amplitude, offset):
+    """Every term at one offset, in dBc/Hz."""
     # the IP's own devices, with the bench's resistors taken out
     own = measure.less_in_power
     tune_noise = own(noise["miller_total"], noise["miller_bench"], "Miller tail noise")
     tail_noise = own(noise["xcp_total"], noise["xcp_bench"], "cross-coupled tail noise")
     gate_single = own(noise["gate_total"], noise["gate_bench"], "Miller gate noise")
-    gate_noise = phase_noise.common_mode_density(gate_single, noise["gate_difference"])
-    tank_noise = own(noise["tank_total"], noise["tank_bench"], "tank noise")
+    gate_noise = phase_noise.common_mode_density(gate_single, noise["gates_difference"])
 
     relative_tune = tune_noise / operating["miller_tail"]
     relative_tail = tail_noise / operating["xcp_tail"]
-    terms = {
+    return {
         "core": phase_noise.leeson_dbc_hz(tank_noise, tank["loss"], tank["q"], carrier,
-                                          OFFSET, amplitude),
-        "tune": phase_noise.fm_dbc_hz(slopes["tune"], relative_tune, OFFSET),
-        "xcp_tail": phase_noise.fm_dbc_hz(slopes["xcp_tail"], relative_tail, OFFSET),
-        "gate_bias": phase_noise.fm_dbc_hz(slopes["gate_bias"], gate_noise, OFFSET),
+                                          offset, amplitude),
+        "tune": phase_noise.fm_dbc_hz(slopes["tune"], relative_tune, offset),
+        "xcp_tail": phase_noise.fm_dbc_hz(slopes["xcp_tail"], relative_tail, offset),
+        "gate_bias": phase_noise.fm_dbc_hz(slopes["gate_bias"], gate_noise, offset),
     }
-    figures = [("pn_1mhz_dbc_hz", phase_noise.total_dbc_hz(list(terms.values())))]
-    figures += [(f"pn_{name}_dbc_hz", value) for name, value in terms.items()]
-    bench_tune = noise["miller_bench"] / operating["miller_tail"]
-    figures += [
-        ("pn_tune_bench_dbc_hz", phase_noise.fm_dbc_hz(slopes["tune"], bench_tune, OFFSET)),
-        ("noise_factor", phase_noise.noise_factor(tank_noise, tank["loss"], temperature)),
-        ("loaded_q", tank["q"]),
-        ("loop_gain", tank["loop_gain"]),
-        ("amplitude_mv", 1e3 * amplitude),
-        ("f_mid_ghz", carrier / 1e9),
-        ("k_tune_mhz", slopes["tune"] / 1e6),
-        ("k_xcp_tail_mhz", slopes["xcp_tail"] / 1e6),
-        ("k_gate_bias_mhz_per_v", slopes["gate_bias"] / 1e6),
-        ("tune_noise_ppb", 1e9 * relative_tune),
-        ("xcp_tail_noise_ppb", 1e9 * relative_tail),
-        ("gate_bias_noise_nv", 1e9 * gate_noise),
-        ("miller_tail_ua", 1e6 * operating["miller_tail"]),
-        ("xcp_tail_ua", 1e6 * operating["xcp_tail"]),
-    ]
-    return figures
 
+
+def offset_label(offset):
+    for scale, unit in ((1e6, "mhz"), (1e3, "khz")):
+        if offset >= scale:
+            return f"{offset / scale:g}{unit}"
+    return f"{offset:g}hz"
+
+
+# BENCH
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     try:
         top = TOP.read_text()
@@ -359,16 +637,82 @@ def main():
         (folder / "top_definitions.sp").write_text(definitions(top))
         common = COMMON.format(header=header, netlist=netlist)
 
+        # V2I TRANSFER
+        capacitance_cases = "".join(
+            CAPACITANCE.format(vtune=vtune, frequency=OFFSET, label=label, redirect=redirect)
+            for label, vtune, redirect in zip(("low", "high"), TUNE_RANGE, (">", ">>")))
+        run(folder, "transfer.sp", TRANSFER.format(
+            common=common, pins=PINS, senses=SENSES, bias_reads=BIAS_READS,
+            save_settings=SAVE_SETTINGS, vtune=SWEEP[0],
+            instances="\n".join(instance_lines(instances, ports, TRANSFER_PROBES)),
+            start=SWEEP[0], stop=SWEEP[1], step=SWEEP[2], capacitance=capacitance_cases))
+        transfer = transfer_curve(folder / "transfer.dat")
+        capacitance = read_values(folder / "capacitance.txt", ("c_tune_low", "c_tune_high"))
+        itune_fit = fit.cubic_about(transfer["v-sweep"], transfer["itune"], VTUNE)
+
+        # CORE AT BENCH CURRENTS
+        # The tune points are the core's characterisation, and the sensitivity
+        # cases about the whole IP's operating point come later.
+        biases = {f"point_{k}": point_bias(transfer, vtune, itune_fit)
+                  for k, vtune in enumerate(CORE_POINTS)}
+        alone = "\n".join(instance_lines(instances, ports, drop=DETACHED))
+        run(folder, "points.sp", ALONE.format(
+            common=common, save_settings=SAVE_SETTINGS, enable=STEADY.format(),
+            instances=alone, cases="".join(CASE.format(name=name, stop=STOP, **bias)
+                                           for name, bias in biases.items())))
+        run(folder, "start.sp", ALONE.format(
+            common=common, save_settings=SAVE_SETTINGS, enable=RELEASED.format(release=RELEASE),
+            instances=alone, cases="".join(CASE.format(name=f"start_{name}", stop=STOP, **bias)
+                                           for name, bias in biases.items())))
+        points = []
+        for name, bias in biases.items():
+            point = steady(folder / f"alone_{name}.dat")
+            point |= start_up(folder / f"alone_start_{name}.dat")
+            point["bias"] = bias
+            points.append(point)
+
+        # BUFFER OUTPUT
+        buffer = [instance for instance in instances if instance[2] in BUFFER]
+        mean_frequency = float(np.mean([point["frequency"] for point in points]))
+        run(folder, "output.sp", OUTPUT.format(
+            header=header, netlist=netlist, save_settings=SAVE_SETTINGS,
+            ibuf=float(np.mean(transfer["ibuf"])),
+            instances="\n".join(instance_lines(buffer, ports))))
+        r_out, c_out = output_impedance(folder / "output.dat", mean_frequency)
+
+        # MODEL RUN
+        parameters = model_parameters(transfer, points, itune_fit, r_out, c_out, capacitance)
+        run(folder, "model.sp", MODEL.format(
+            header=header, save_settings=SAVE_SETTINGS, release=RELEASE, vtune=VTUNE,
+            stop=STOP, parameters=model_card(parameters)))
+        model_data = read_waveform(folder / "model.dat", ("out", "idd"))
+        model_end = window(model_data, SETTLE)
+        f_model, _ = measure.settled_frequency(model_end["time"], model_end["out"], MAX_DRIFT)
+        v_model = measure.peak_amplitude(model_end["time"], model_end["out"])
+        t_model = measure.t90(model_data["time"], model_data["out"], RELEASE, WINDOW,
+                              END_SHARE * v_model)
+        gain = tuning_gain(parameters, VTUNE)
+
+        # WHOLE IP
         probed = instance_lines(instances, ports, PROBES)
+        pushing = "".join(PUSH.format(vdd=vdd + sign * PUSH_STEP, name=name, stop=STOP)
+                          for name, sign in (("up", 1), ("down", -1)))
         run(folder, "whole.sp", WHOLE.format(
-            common=common, vtune=VTUNE, instances="\n".join(probed), offset=OFFSET,
-            offset_text=f"{OFFSET:g} Hz", bench=bench_sum(BENCH)))
+            common=common, pins=PINS, senses=SENSES, bias_reads=BIAS_READS,
+            save_settings=SAVE_SETTINGS, vtune=VTUNE, stop=STOP,
+            instances="\n".join(probed), first_offset=OFFSETS[0], last_offset=OFFSETS[-1],
+            bench=bench_sum(BENCH), pushing=pushing))
 
         operating = read_values(folder / "operating.txt")
         if abs(operating["offset"]) > 1e-3:
             raise ModelError(
                 f"the operating point is latched ({operating['offset']:.3g} V across the tank)")
         carrier, amplitude, drift = settled(folder / "whole.dat")
+        whole_end = window(read_waveform(folder / "whole.dat", ("out", "idd")), SETTLE)
+        v_mid = measure.peak_amplitude(whole_end["time"], whole_end["out"])
+        power = vdd * measure.time_average(whole_end["time"], whole_end["idd"])
+        f_up = settled(folder / "whole_up.dat")[0]
+        f_down = settled(folder / "whole_down.dat")[0]
         low = read_values(folder / "low.txt", ("y_low",))
         admittance = read_waveform(folder / "admittance.dat", ("yre", "yim"), scale="frequency")
         g_pair = pair_conductance(low["y_low"], operating["coil_r"])
@@ -378,38 +722,98 @@ def main():
 
         plain = instance_lines(instances, ports)
         run(folder, "tank_noise.sp", TANK_NOISE.format(
-            common=common, vtune=VTUNE, instances="\n".join(plain), carrier=f"{carrier:.6e}",
+            common=common, pins=PINS, vtune=VTUNE, instances="\n".join(plain),
+            carrier=f"{carrier:.6e}",
             bench=bench_sum(BENCH)))
-        noise = read_values(folder / "noise.txt") | read_values(folder / "tank_noise.txt")
+        tank_values = read_values(folder / "tank_noise.txt", ("tank_total", "tank_bench"))
+        tank_noise = measure.less_in_power(tank_values["tank_total"], tank_values["tank_bench"],
+                                           "tank noise")
+        spectra = {
+            "miller": read_waveform(folder / "noise_miller.dat", ("total", "bench"),
+                                    scale="frequency"),
+            "xcp": read_waveform(folder / "noise_xcp.dat", ("total", "bench"), scale="frequency"),
+            "gate": read_waveform(folder / "noise_gate.dat", ("total", "bench"),
+                                  scale="frequency"),
+            "gates": read_waveform(folder / "noise_gate_difference.dat",
+                                             ("difference",), scale="frequency"),
+        }
 
+        # SENSITIVITIES ABOUT THE OPERATING POINT
         nominal = {"itail": operating["itail"], "itune": operating["itune"],
-                   "vbm": operating["vbm"]}
-        cases = {"nominal": nominal}
+                   "ibuf": operating["ibuf"], "vbm": operating["vbm"]}
+        cases = {}
         for sign, label in ((1, "up"), (-1, "down")):
-            cases[f"itune_{label}"] = nominal | {"itune": nominal["itune"] * (1 + sign * STEP)}
             cases[f"itail_{label}"] = nominal | {"itail": nominal["itail"] * (1 + sign * STEP)}
             cases[f"vbm_{label}"] = nominal | {"vbm": nominal["vbm"] + sign * VBM_STEP}
-        alone = instance_lines(instances, ports, drop=DETACHED)
         run(folder, "alone.sp", ALONE.format(
-            common=common, instances="\n".join(alone), ibuf=operating["ibuf"],
-            cases="".join(CASE.format(name=name, **values) for name, values in cases.items()),
-            **nominal))
-        frequencies = {name: settled(folder / f"alone_{name}.dat")[0] for name in cases}
+            common=common, save_settings=SAVE_SETTINGS, enable=STEADY.format(),
+            instances=alone, cases="".join(CASE.format(name=name, stop=STOP, **values)
+                                           for name, values in cases.items())))
+        frequencies = {name: steady(folder / f"alone_{name}.dat")["frequency"]
+                       for name in cases}
+        slopes = sensitivities(frequencies) | {"tune": gain["per_share"]}
 
-        figures = estimate(operating, noise, tank, sensitivities(frequencies), carrier,
-                           amplitude, temperature)
+        terms = {}
+        for offset in OFFSETS:
+            noise = noise_at(spectra, offset)
+            terms[offset] = estimate(operating, noise, tank_noise, tank, slopes, carrier,
+                                     amplitude, offset)
+        bench_tune = noise_at(spectra, OFFSET)["miller_bench"] / operating["miller_tail"]
     except (ModelError, WaveformError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    figures = [
+        ("f_mid_error_pct", fit.error_pct(f_model, carrier)),
+        ("f_model_ghz", f_model / 1e9),
+        ("f_mid_ghz", carrier / 1e9),
+        ("k_vco_mhz_per_v", gain["per_volt"] / 1e6),
+        ("vout_model_mv", 1e3 * v_model),
+        ("vout_mid_mv", 1e3 * v_mid),
+        ("model_t90_ns", 1e9 * t_model),
+        ("pushing_mhz_per_v", (f_up - f_down) / (2 * PUSH_STEP) / 1e6),
+        ("power_mid_mw", 1e3 * power),
+    ]
+    for offset, values in terms.items():
+        label = offset_label(offset)
+        figures.append((f"pn_{label}_dbc_hz", phase_noise.total_dbc_hz(list(values.values()))))
+        figures += [(f"pn_{name}_{label}_dbc_hz", value) for name, value in values.items()]
+    figures += [
+        ("pn_tune_bench_1mhz_dbc_hz", phase_noise.fm_dbc_hz(slopes["tune"], bench_tune, OFFSET)),
+        ("noise_factor", phase_noise.noise_factor(tank_noise, tank["loss"], temperature)),
+        ("loaded_q", tank["q"]),
+        ("loop_gain", tank["loop_gain"]),
+        ("amplitude_mv", 1e3 * amplitude),
+        ("k_tune_mhz", slopes["tune"] / 1e6),
+        ("k_xcp_tail_mhz", slopes["xcp_tail"] / 1e6),
+        ("k_gate_bias_mhz_per_v", slopes["gate_bias"] / 1e6),
+        ("miller_tail_ua", 1e6 * operating["miller_tail"]),
+        ("xcp_tail_ua", 1e6 * operating["xcp_tail"]),
+        ("drift_mid_ppm", 1e6 * drift),
+    ]
+    residual, where = fit.largest_residual(itune_fit, transfer["v-sweep"], transfer["itune"],
+                                           VTUNE)
+    figures += [
+        ("itune_fit_residual_ua", 1e6 * residual),
+        ("model_t_start_ns", 1e9 * parameters["t_start"]),
+        ("model_r_out_ohm", parameters["r_out"]),
+        ("model_c_out_pf", 1e12 * parameters["c_out"]),
+        ("model_idd_on_ma", 1e3 * parameters["idd_on"]),
+        ("model_idd_off_ma", 1e3 * parameters["idd_off"]),
+        ("model_c_tune_pf", 1e12 * parameters["c_tune"]),
+    ]
+    for k, point in enumerate(points):
+        figures += [(f"core_f_ghz_{k}", point["frequency"] / 1e9),
+                    (f"core_itune_ua_{k}", 1e6 * point["bias"]["itune"])]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    print(f"f_alone_ghz = {frequencies['nominal'] / 1e9:.6g}")
-    print(f"drift_mid_ppm = {1e6 * drift:.6g}")
-    print("model: pn_1mhz_dbc_hz is an estimate from .noise at the operating point, not a "
+    print(f"model: the itune cubic is furthest from the V2I run at vtune = {where:.2f} V")
+    print("model: the parameters are in model.sp, from the V2I run, the core at "
+          f"{len(points)} tune currents and the buffer run at this corner")
+    print("model: pn_*_dbc_hz are estimates from .noise at the operating point, not a "
           "periodic noise analysis: Leeson with the loaded Q for the tank, and the tune path, "
-          "cross-coupled tail and Miller gate bias each as narrow-band FM through its "
-          "measured sensitivity")
+          "cross-coupled tail and Miller gate bias each as narrow-band FM, the tune path "
+          "through the model's own tuning gain")
     return 0
 
 

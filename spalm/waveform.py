@@ -43,9 +43,10 @@ def read_waveform(path, names=None, scale="time"):
     return {name: table[:, header.index(name)].copy() for name in keep}
 
 
-def _split_lines(path):
+def read_text(path):
+    path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise WaveformError(f"{path}: no such file") from None
     except IsADirectoryError:
@@ -55,6 +56,9 @@ def _split_lines(path):
     except OSError as error:
         raise WaveformError(f"{path}: cannot be read ({error.strerror})") from None
 
+
+def _split_lines(path):
+    text = read_text(path)
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
              if line.strip()]
     if not lines:
