@@ -9,9 +9,8 @@ transistor-level landing was then reviewed with its netlists, benches and CI
 waveforms, and ten more cases came from that (LR-1 to LR-10). This note keeps
 each case with its severity, the fix taken and the run or test that covers
 it. "Covered now" means the named run or test exists and was run at the state
-of this note, and the README names the CI run whose figures are quoted.
-"Waits" means the part it needs is not built yet, and the case stands in
-signoff/pending under that part's key.
+of this note, and the README names the CI run whose figures are quoted. No
+case waits for a part that is not built.
 
 Review of the plan
 ------------------
@@ -105,6 +104,10 @@ Second reading of the plan
        of the ifold mirror gate.
      - Covered now: the model bench runs .noise of the whole IP with
        spalm_bias connected, and the v2i bench's itune_noise_pa does too.
+       The planted fault that wires xpfold's gate to the unfiltered replica
+       node takes the estimate from -107.4 to -99.5 dBc/Hz at tt, and the
+       phase_noise row fails on it (the fault check of the CI run that the
+       README names).
    * - SR-2
      - t90 is taken against the run's own end amplitude, so a sample that
        never starts reads about 1 ns and passes.
@@ -152,7 +155,9 @@ Review of the first landing
        mirror, the V2I and the tank before drawing (the failure log holds
        the attempts).
      - Covered now: phase_noise on the model bench at tt, extracted, with
-       each term printed.
+       each term printed at four offsets, and the planted fault that wires
+       the fold device's gate past its filter, which the phase_noise row
+       catches.
    * - LR-3
      - The Miller pair's Vds reached about 1.82 V at fast_hot, near the
        1.95 V range of the 1.8 V models, and nothing printed it.
@@ -180,8 +185,10 @@ Review of the first landing
        row judges it.
      - design margin for the PLL
      - Tuning gain against vtune at each corner in the datasheet.
-     - Partly: the tune bench prints every point's frequency at every
-       corner. The plot waits for the datasheet.
+     - Covered now: the tune bench prints every point's frequency at every
+       corner, and doc/datasheet.md, written by `make datasheet` from the
+       CI run, plots the frequency and tuning gain against vtune at each
+       corner and tabulates the gain at 0.2 V, mid-band and 1.2 V.
    * - LR-7
      - The Miller tail sat at the edge of triode at each gate trough at
        slow_cold.

@@ -31,13 +31,13 @@ Spalm has no feedback amplifier and no self-biased block (ibias comes from the b
 | vdd, vss | supply, 1.62 to 1.98 V |
 | ibias | 100 uA reference, sunk |
 | en | high enables the oscillation. Low only gates it: the bias, the V2I, the filtered mirror gates and the cross-coupled tail stay on, so that release takes about 2 ns. The supply current with en low is 7.39 mA at tt (6.75 at slow_cold, 8.11 at fast_hot), from an enable-low transient of the tune bench in the CI run below. en must reach vdd, because the tail bypass is a pfet from vdd with en on its gate. |
-| vtune | 0.2 to 1.2 V, frequency rises with vtune. About 2 pF of native gate, estimated from the device sizes. |
+| vtune | 0.2 to 1.2 V, frequency rises with vtune. 0.89 pF at tt (0.89 to 0.91 pF over the corners), from the model bench's AC run of the IP in the CI run below. |
 | outp, outn | AC-coupled differential output for a 100 ohm load |
 | tp, tn | tank nodes, brought out for the start-up bench's kick and left open in use |
 
 ## Results
 
-Every figure below is from the CI run of commit 5f6ac97 (`.ci/run` on a clean clone with an empty HOME, `signoff run` of signoff/spalm.toml and signoff/spalm_core.toml, reports in build/signoff/spalm/ and build/signoff/spalm_core/), unless a row says otherwise. The CI run of commit 7126dac, which changed only tests, documents and the noise arithmetic's shared helper, gave every row the same figure (make check 392 s). The core is the extracted layout (Magic, capacitance only, its parallel fingers joined), and the bias, V2I, buffer and coils are schematics, which signoff's report calls "met on the schematic" because they are not drawn. The figure in brackets is the same bench on the core's schematic (`signoff sim --schematic` on the same commit), which carries no wiring of its own now that the core is drawn, so the bracket shows how far extraction moved each figure.
+Every figure below is from the CI run of commit ef3ea6e (`.ci/run` on a clean clone with an empty HOME, `signoff run` of signoff/spalm.toml and signoff/spalm_core.toml, reports in build/signoff/spalm/ and build/signoff/spalm_core/), unless a row says otherwise. doc/datasheet.md holds the same run's figures as minimum, typical and maximum, with its plots. The core is the extracted layout (Magic, capacitance only, its parallel fingers joined), and the bias, V2I, buffer and coils are schematics, which signoff's report calls "met on the schematic" because they are not drawn. The figure in brackets is the same bench on the core's schematic (`signoff sim --schematic`), which carries no wiring of its own now that the core is drawn, so the bracket shows how far extraction moved each figure. The brackets of the model bench's rows are from commit ef3ea6e, the others from commit 5f6ac97, whose circuits and other benches are the same.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -52,12 +52,12 @@ Every figure below is from the CI run of commit 5f6ac97 (`.ci/run` on a clean cl
 | startup_mismatch, slowest of 20 samples at tt (ns) | at most 50 | 2.12 | | | met |
 | core_startup, the drawn core alone (ns) | at most 50 | 1.99 | 1.88 | 2.24 | met |
 | phase_noise, estimate at 1 MHz, mid-band (dBc/Hz) | at most -105 at tt | -107.4 (-107.2) | | | met |
-| model_agreement (%) | at most 1.5 | | | | open: the Verilog-A model is not built |
+| model_agreement, model's mid-band frequency error (%) | at most 1.5 | 0.046 (0.055) | 0.004 | 0.015 | met |
 | v2i_monotonic, smallest itune fall per 0.1 V (uA) | at least 10 | 212.3 | 186.7 | 236.0 | met |
 | v2i_headroom, smallest itune (uA) | at least 20 | 317.6 | 204.9 | 462.1 | met |
 | v2i_saturation, smallest fold-device margin (mV) | at least 25 | 99.2 | 53.2 | 98.2 | met |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). Of the stretch rows, the 2.40 to 2.60 GHz band is met at every corner and the -110 dBc/Hz phase noise is missed (-107.4 dBc/Hz). The rows v2i_monotonic, v2i_headroom and v2i_saturation are the project's own, and core_startup is the one row of signoff/spalm_core.toml, which also passes zero DRC errors in the kit's KLayout deck and in Magic and an LVS match in netgen. Everything not met is listed in signoff/pending, which CI prints. The two planted faults are caught: a V2I degeneration drawn 1 um long fails v2i_monotonic, and a layout script whose cross-coupling strap misses the gate bars fails lvs.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). Of the stretch rows, the 2.40 to 2.60 GHz band is met at every corner and the -110 dBc/Hz phase noise is missed (-107.4 dBc/Hz). The rows v2i_monotonic, v2i_headroom and v2i_saturation are the project's own, and core_startup is the one row of signoff/spalm_core.toml, which also passes zero DRC errors in the kit's KLayout deck and in Magic and an LVS match in netgen. signoff/pending, which CI prints, holds no binding row. The three planted faults are caught: a V2I degeneration drawn 1 um long fails v2i_monotonic, the fold device's gate wired to the replica's unfiltered diode node fails phase_noise (-99.5 dBc/Hz at tt in the same run), and a layout script whose cross-coupling strap misses the gate bars fails lvs.
 
 ### Designer's figures
 
@@ -90,18 +90,30 @@ The Miller tail runs from 3412 uA at vtune = 0.2 V to 394 uA at 1.2 V at tt.
 
 ### Phase-noise estimate
 
-The model bench (`make noise`) runs .noise of the whole IP at its operating point at vtune = 0.7 V and measures each frequency sensitivity on the core alone, fed with bench tail currents, at the same corner. The core's term is Leeson's formula with the .noise current across the tank and the loaded Q. The other terms are narrow-band FM of the Miller tail current (the tune path, from vtune to the tail's output device), the cross-coupled tail current and the Miller gate bias with its gate resistors, each through its own sensitivity. The figure is an estimate, not a periodic noise analysis. From the same CI run, extracted core, in dBc/Hz at 1 MHz:
+The model bench (`make noise`) runs .noise of the whole IP at its operating point at vtune = 0.7 V, at 10 kHz, 100 kHz, 1 MHz and 10 MHz. The core's term is Leeson's formula with the .noise current across the tank and the loaded Q. The tune path's term is narrow-band FM of the Miller tail current through the Verilog-A model's own tuning gain, at the same corner. The cross-coupled tail current and the Miller gate bias with its gate resistors each move the frequency through a sensitivity that the bench measures on the core alone, fed with bench currents about the operating point. The figure is an estimate, not a periodic noise analysis. From the same CI run, extracted core, in dBc/Hz at 1 MHz:
 
 | Term | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | core, Leeson with the loaded Q | -109.5 | -107.8 | -111.4 |
-| tune path | -112.0 | -109.5 | -113.9 |
+| tune path | -112.0 | -109.6 | -113.9 |
 | cross-coupled tail | -121.4 | -117.8 | -135.0 |
 | Miller gate bias | -145.7 | -142.1 | -142.5 |
-| sum (the row is judged at tt) | -107.4 | -105.3 | -109.4 |
+| sum (the row is judged at tt) | -107.4 | -105.4 | -109.4 |
 | bench resistors in the tune path, beside the figure | -120.0 | -117.7 | -121.8 |
 
-At tt the tank's noise factor from .noise is 8.9 at a loaded Q of 3.2 and 847 mV peak differential, the tuning sensitivity is -228 MHz per unit of relative Miller tail current with 15.6 ppb/rtHz of relative noise on it, and the cross-coupled tail moves the frequency by 216 MHz per unit with 5.6 ppb/rtHz. The resizing that took the first landing's -88.6 dBc/Hz to this figure is in doc/failure_log.rst.
+At tt the tank's noise factor from .noise is 8.9 at a loaded Q of 3.2 and 847 mV peak differential, and the model's tuning gain is -228 MHz per unit of relative Miller tail current (353 MHz/V against vtune). The terms at the other offsets are in doc/datasheet.md. The resizing that took the first landing's -88.6 dBc/Hz to this figure is in doc/failure_log.rst.
+
+### Behavioural model
+
+model/spalm.va is a Verilog-A model with the IP's pins, compiled by OpenVAF (`make model`) and loaded by every simulation of signoff/spalm.toml. It integrates the phase with ddt on an internal node and drives a differential sine through the buffer's output impedance. Its tuning curve is the V2I's cubic itune(vtune) followed by 1/f^2 as a cubic in sqrt(itune), and en gates its swing with the measured start-up time. The model bench fits it at each corner from runs of its own at that corner, none of them at vtune = 0.7 V: a DC sweep of vtune through the IP, the core and buffer fed with bench currents at four tune currents, and an AC run of the buffer. It then runs the model and the whole IP at vtune = 0.7 V:
+
+| Corner | whole IP (GHz) | model (GHz) | error (%) | model's gain (MHz/V) | largest itune fit residual (uA) |
+|---|---|---|---|---|---|
+| tt | 2.44653 | 2.44766 | 0.046 | 353 | 4.6 |
+| slow_cold | 2.44320 | 2.44309 | 0.004 | 521 | 8.7 |
+| fast_hot | 2.41743 | 2.41707 | 0.015 | 259 | 3.1 |
+
+The model has no noise, continues along the end slope outside 0.2 to 1.2 V, and leaves out the frequency's slow recovery after en rises (5.6 MHz low 20 to 30 ns after release at tt, 8.8 MHz at slow_cold, from the startup bench). doc/datasheet.md lists its parameters at each corner.
 
 ### Tune path
 
@@ -138,14 +150,15 @@ make tune     # installs the Python packages, draws and extracts the core, then 
 make check    # installs, then the pytest cases and the whole sign-off run of both configurations (what .ci/run calls)
 ```
 
-`make startup` runs the start-up bench at typical, `make noise` the model bench's phase-noise estimate at typical, `make core` the drawn core's own start-up bench, `make v2i-sweep` the V2I transfer at the three CI corners, and `make crossings` each block's bench at the crossings. `make layout` draws the core's GDS under build/layout, `make extract` extracts it and joins its fingers, and `make layout-png` writes doc/spalm_core_layout.png, the committed picture of the layout, from the same script. `make check` took 385 s on this 8-core machine in the CI run above, against an aim of 30 minutes.
+`make model` compiles the Verilog-A model into build/model/spalm.osdi, which every other target needs. `make startup` runs the start-up bench at typical, `make noise` the model bench (model fit, agreement and phase-noise estimate) at typical, `make core` the drawn core's own start-up bench, `make v2i-sweep` the V2I transfer at the three CI corners, and `make crossings` each block's bench at the crossings. `make layout` draws the core's GDS under build/layout, `make extract` extracts it and joins its fingers, and `make layout-png` writes doc/spalm_core_layout.png, the committed picture of the layout, from the same script. `make datasheet RUN="CI run of commit X"` writes doc/datasheet.md and its plots from the sign-off run left in build/signoff (it was run in the CI clone of commit ef3ea6e). `make check` took 449 s on this 8-core machine in the CI run above, against an aim of 30 minutes.
 
-The tools needed are ngspice 45, the SKY130A kit under $PDK_ROOT, Magic and netgen, Python 3.11 with numpy, pytest and the klayout module (installed by `make setup`; $PYTHON_EXE is used for the layout where it is set), GNU make and patch (installed by .ci/run), and `signoff`, the project's sign-off command. The specification names numpy and scipy for the measurements; the code needs numpy only, so scipy is not installed.
+The tools needed are ngspice 45, the SKY130A kit under $PDK_ROOT, Magic and netgen, OpenVAF, Python 3.11 with numpy, pytest, matplotlib and the klayout module (installed by `make setup`; $PYTHON_EXE is used for the layout where it is set), GNU make and patch (installed by .ci/run), and `signoff`, the project's sign-off command. The specification names numpy and scipy for the measurements; the code needs numpy only, so scipy is not installed.
 
-Only a run whose last line is SIGNOFF PASS is signed off. The CI run ends in SIGNOFF OPEN for signoff/spalm.toml, because the model agreement row is on the pending list, and in SIGNOFF PASS for signoff/spalm_core.toml.
+Only a run whose last line is SIGNOFF PASS is signed off. The CI run ends in SIGNOFF PASS for signoff/spalm.toml and for signoff/spalm_core.toml.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with its plots (doc/datasheet_*.png), generated by `make datasheet` from the CI run.
 - doc/design_review.rst: the review findings and the run or test that covers each.
 - doc/failure_log.rst: design failures met so far, with cause and fix.
 - doc/spalm_core_layout.png: the drawn core, written by `make layout-png`.
