@@ -366,25 +366,7 @@ destroy all
 * A sweep leaves its integrated noise as the current plot, so each run steps
 * back to its spectra.
 save all
-noise v(miller_sense) vtune dec 1 {first_offset} {last_offset} 1
-setplot previous
-print all > contributions_miller.txt
-let total = onoise_spectrum
-let bench = sqrt({bench})
-wrdata noise_miller.dat total bench
-noise v(tank_sense) vtune dec 1 {first_offset} {last_offset} 1
-setplot previous
-print all > contributions_xcp.txt
-let total = onoise_spectrum
-let bench = sqrt({bench})
-wrdata noise_xcp.dat total bench
-noise v(xcore.gp) vtune dec 1 {first_offset} {last_offset} 1
-setplot previous
-print all > contributions_gate.txt
-let total = onoise_spectrum
-let bench = sqrt({bench})
-wrdata noise_gate.dat total bench
-noise v(xcore.gp, xcore.gn) vtune dec 1 {first_offset} {last_offset} 1
+{noise_runs}noise v(xcore.gp, xcore.gn) vtune dec 1 {first_offset} {last_offset} 1
 setplot previous
 let difference = onoise_spectrum
 wrdata noise_gate_difference.dat difference
@@ -405,6 +387,18 @@ let tank = v(tp) - v(tn)
 wrdata whole_{name}.dat tank
 destroy all
 """
+
+NOISE_RUN = """\
+noise v({node}) vtune dec 1 {first_offset} {last_offset} 1
+setplot previous
+print all > contributions_{name}.txt
+let total = onoise_spectrum
+let bench = sqrt({bench})
+wrdata noise_{name}.dat total bench
+"""
+
+# the Miller tail, the cross-coupled tail and one Miller gate
+NOISE_NODES = {"miller": "miller_sense", "xcp": "tank_sense", "gate": "xcore.gp"}
 
 TANK_NOISE = """\
 model: tank noise at the carrier
@@ -697,11 +691,15 @@ def main():
         probed = instance_lines(instances, ports, PROBES)
         pushing = "".join(PUSH.format(vdd=vdd + sign * PUSH_STEP, name=name, stop=STOP)
                           for name, sign in (("up", 1), ("down", -1)))
+        noise_runs = "".join(
+            NOISE_RUN.format(node=node, name=name, first_offset=OFFSETS[0],
+                             last_offset=OFFSETS[-1], bench=bench_sum(BENCH))
+            for name, node in NOISE_NODES.items())
         run(folder, "whole.sp", WHOLE.format(
             common=common, pins=PINS, senses=SENSES, bias_reads=BIAS_READS,
             save_settings=SAVE_SETTINGS, vtune=VTUNE, stop=STOP,
             instances="\n".join(probed), first_offset=OFFSETS[0], last_offset=OFFSETS[-1],
-            bench=bench_sum(BENCH), pushing=pushing))
+            noise_runs=noise_runs, pushing=pushing))
 
         operating = read_values(folder / "operating.txt")
         if abs(operating["offset"]) > 1e-3:
