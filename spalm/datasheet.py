@@ -12,7 +12,6 @@ import numpy as np
 
 from spalm import measure
 from spalm.startup import RELEASE
-from spalm.tune import SETTLE
 from spalm.waveform import WaveformError, read_text, read_waveform, window
 
 TEMPLATE = Path(__file__).with_name("datasheet_template.md")
@@ -287,12 +286,6 @@ def largest(values):
     return name, float(values[name])
 
 
-def output_swing(path):
-    """Peak differential buffer output of a tune point after it settles, in mV."""
-    data = window(read_waveform(path, ("out",)), SETTLE)
-    return 1e3 * measure.peak_amplitude(data["time"], data["out"])
-
-
 # FORMATTING
 
 def number(value, decimals):
@@ -356,11 +349,6 @@ class Figures:
         return {corner: supply_current(power[corner], self.specification.vdd(corner))
                 for corner in self.corners}
 
-    def output_swings(self):
-        return {corner: output_swing(self.run.folder(self.config, "tune", corner)
-                                     / "tune_07.dat")
-                for corner in self.corners}
-
     def figures_of_merit(self):
         noise = self.at_corners("model", "pn_1mhz_dbc_hz")
         frequency = self.at_corners("model", "f_mid_ghz")
@@ -416,7 +404,7 @@ def designer_rows(figures):
         row("Tank swing at vtune 0.7 V, peak differential",
             figures.at_corners("tune", "tank_mv_07"), "mV", 0, TUNE),
         row("Output swing at vtune 0.7 V, peak differential into 100 ohm",
-            figures.output_swings(), "mV", 1, TUNE),
+            figures.at_corners("model", "vout_mid_mv"), "mV", 1, WHOLE),
     ]
     supply = [
         row("Supply current with en high, largest over the tune points",
@@ -458,8 +446,6 @@ def designer_rows(figures):
             "pF", 2, MODEL),
         row("Model's output swing at vtune 0.7 V, peak differential into 100 ohm",
             figures.at_corners("model", "vout_model_mv"), "mV", 1, MODEL),
-        row("Output swing at vtune 0.7 V, whole IP", figures.at_corners("model", "vout_mid_mv"),
-            "mV", 1, WHOLE),
         row("Model's start-up, enable to 90% of its swing",
             figures.at_corners("model", "model_t90_ns"), "ns", 2, MODEL),
     ]

@@ -373,7 +373,7 @@ wrdata noise_gate_difference.dat difference
 destroy all
 
 * PUSHING
-save tp tn
+save tp tn outp outn vdd#branch
 {pushing}
 .endc
 .end
@@ -384,7 +384,9 @@ alter vdd dc = {vdd}
 alter ven dc = {vdd}
 tran 2p {stop} 0 2p
 let tank = v(tp) - v(tn)
-wrdata whole_{name}.dat tank
+let out = v(outp) - v(outn)
+let idd = -i(vdd)
+wrdata whole_{name}.dat tank out idd
 destroy all
 """
 
@@ -439,14 +441,6 @@ def run(folder, deck_name, text):
     if status != 0 or errors:
         detail = errors[0] if errors else f"exit status {status}"
         raise ModelError(f"{deck_name}: ngspice failed ({detail}); see {log}")
-
-
-def settled(path, column="tank", start=SETTLE):
-    data = window(read_waveform(path, (column,)), start)
-    t, signal = data["time"], data[column]
-    frequency, drift = measure.settled_frequency(t, signal, MAX_DRIFT)
-    amplitude = measure.peak_amplitude(t, signal)
-    return frequency, amplitude, drift
 
 
 def steady(path):
@@ -705,12 +699,10 @@ def main():
         if abs(operating["offset"]) > 1e-3:
             raise ModelError(
                 f"the operating point is latched ({operating['offset']:.3g} V across the tank)")
-        carrier, amplitude, drift = settled(folder / "whole.dat")
-        whole_end = window(read_waveform(folder / "whole.dat", ("out", "idd")), SETTLE)
-        v_mid = measure.peak_amplitude(whole_end["time"], whole_end["out"])
-        power = vdd * measure.time_average(whole_end["time"], whole_end["idd"])
-        f_up = settled(folder / "whole_up.dat")[0]
-        f_down = settled(folder / "whole_down.dat")[0]
+        whole = steady(folder / "whole.dat")
+        carrier, amplitude = whole["frequency"], whole["amplitude"]
+        f_up = steady(folder / "whole_up.dat")["frequency"]
+        f_down = steady(folder / "whole_down.dat")["frequency"]
         low = read_values(folder / "low.txt", ("y_low",))
         admittance = read_waveform(folder / "admittance.dat", ("yre", "yim"), scale="frequency")
         g_pair = pair_conductance(low["y_low"], operating["coil_r"])
@@ -732,8 +724,8 @@ def main():
             "xcp": read_waveform(folder / "noise_xcp.dat", ("total", "bench"), scale="frequency"),
             "gate": read_waveform(folder / "noise_gate.dat", ("total", "bench"),
                                   scale="frequency"),
-            "gates": read_waveform(folder / "noise_gate_difference.dat",
-                                             ("difference",), scale="frequency"),
+            "gates": read_waveform(folder / "noise_gate_difference.dat", ("difference",),
+                                   scale="frequency"),
         }
 
         # SENSITIVITIES ABOUT THE OPERATING POINT
@@ -767,10 +759,10 @@ def main():
         ("f_mid_ghz", carrier / 1e9),
         ("k_vco_mhz_per_v", gain["per_volt"] / 1e6),
         ("vout_model_mv", 1e3 * v_model),
-        ("vout_mid_mv", 1e3 * v_mid),
+        ("vout_mid_mv", 1e3 * whole["out"]),
         ("model_t90_ns", 1e9 * t_model),
         ("pushing_mhz_per_v", (f_up - f_down) / (2 * PUSH_STEP) / 1e6),
-        ("power_mid_mw", 1e3 * power),
+        ("power_mid_mw", 1e3 * vdd * whole["idd_on"]),
     ]
     for offset, values in terms.items():
         label = offset_label(offset)
@@ -787,7 +779,7 @@ def main():
         ("k_gate_bias_mhz_per_v", slopes["gate_bias"] / 1e6),
         ("miller_tail_ua", 1e6 * operating["miller_tail"]),
         ("xcp_tail_ua", 1e6 * operating["xcp_tail"]),
-        ("drift_mid_ppm", 1e6 * drift),
+        ("drift_mid_ppm", 1e6 * whole["drift"]),
     ]
     residual, where = fit.largest_residual(itune_fit, transfer["v-sweep"], transfer["itune"],
                                            VTUNE)

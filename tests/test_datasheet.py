@@ -9,7 +9,7 @@ import pytest
 from spalm import datasheet
 from spalm.datasheet import (DatasheetError, corner_range, enable_steps, figure_of_merit,
                              figure_value,
-                             largest, limit_text, output_swing, read_figures, spread,
+                             largest, limit_text, read_figures, spread,
                              step_gains, supply_current, tuning_gain)
 from spalm.measure import MeasureError
 from spalm.tune import SETTLE
@@ -203,24 +203,6 @@ def test_largest_either_order(values, name):
     assert largest(values) == (name, values[name])
 
 
-# OUTPUT SWING
-
-def test_output_swing_is_peak_after_settling(tmp_path):
-    time, out = sine(0.12, 13e-9, before=0.3)
-    path = tmp_path / "tune_07.dat"
-    write_columns(path, {"time": time, "tank": 5 * out, "out": out})
-    # peak, not peak to peak, and none of the 0.3 V before SETTLE
-    assert output_swing(path) == pytest.approx(120.0, rel=1e-6)
-
-
-def test_output_swing_without_column(tmp_path):
-    time, out = sine(0.12, 13e-9)
-    path = tmp_path / "tune_07.dat"
-    write_columns(path, {"time": time, "tank": out})
-    with pytest.raises(Exception, match="missing columns: out"):
-        output_swing(path)
-
-
 # LOGS
 
 def test_figures_and_messages(tmp_path):
@@ -305,7 +287,7 @@ def test_datasheet_from_case_run(tree, capsys):
     assert "| Tuning gain at vtune 1.2 V (1.1 to 1.2 V) | 400 | 800 | 1200 |" in text
     assert ("| Supply current with en high, largest over the tune points "
             "| 8.00 | 10.00 | 12.00 | mA |") in text
-    assert "into 100 ohm | 110.0 | 120.0 | 130.0 | mV |" in text
+    assert "into 100 ohm | 111.0 | 119.0 | 127.0 | mV | extracted core, model bench |" in text
     assert "| FoM at 1 MHz offset, vtune 0.7 V | 157.0 | 158.0 | 159.8 | dB |" in text
     assert "| 2.4400 GHz | 2.4500 GHz | 5.0 MHz |" in text
     assert "Vds at fast_hot, 1730 mV, 220 mV inside the 1.95 V range" in text

@@ -91,7 +91,7 @@ The tuning gain is the frequency change between the tune points named, from the 
 | Loaded Q at vtune 0.2 V | 2.67 | 3.55 | 4.90 |  | extracted core, tune bench |
 | Loaded Q at vtune 1.2 V | 1.51 | 2.15 | 3.05 |  | extracted core, tune bench |
 | Tank swing at vtune 0.7 V, peak differential | 678 | 847 | 1043 | mV | extracted core, tune bench |
-| Output swing at vtune 0.7 V, peak differential into 100 ohm | 112.0 | 119.0 | 127.5 | mV | extracted core, tune bench |
+| Output swing at vtune 0.7 V, peak differential into 100 ohm | 112.0 | 119.0 | 127.5 | mV | extracted core, model bench |
 
 ### Supply and device voltages
 
@@ -166,7 +166,6 @@ The model has no noise, and it leaves out the slow frequency recovery after en r
 | Supply current with en low, idd_off | 6.66 | 7.31 | 8.04 | mA | Verilog-A model, model bench |
 | Tune input capacitance, c_tune | 0.89 | 0.89 | 0.91 | pF | Verilog-A model, model bench |
 | Model's output swing at vtune 0.7 V, peak differential into 100 ohm | 112.7 | 120.0 | 129.1 | mV | Verilog-A model, model bench |
-| Output swing at vtune 0.7 V, whole IP | 112.0 | 119.0 | 127.5 | mV | extracted core, model bench |
 | Model's start-up, enable to 90% of its swing | 1.89 | 2.03 | 2.32 | ns | Verilog-A model, model bench |
 
 ## Plots
