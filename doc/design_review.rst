@@ -105,7 +105,8 @@ Second reading of the plan
      - Covered now: the model bench runs .noise of the whole IP with
        spalm_bias connected, and the v2i bench's itune_noise_pa does too.
        The planted fault that wires xpfold's gate to the unfiltered replica
-       node takes the estimate from -107.4 to -99.5 dBc/Hz at tt, and the
+       node takes the estimate from -107.4 to -99.5 dBc/Hz at tt (extracted
+       core), and the
        phase_noise row fails on it (the fault check of the CI run that the
        README names).
    * - SR-2

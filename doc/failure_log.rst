@@ -230,21 +230,23 @@ Phase node with no operating point
   The model's phase node is a ddt integrator, so the operating point has no
   equation for it. ngspice flags the transient's own operating point as a
   transient analysis, so analysis("static") cannot hold the node there, and
-  gmin put it near 2.4e12 V, which stopped the first time step. Fix: a unit
-  conductance on the node while $abstime is zero, which holds the phase at
-  the operating point and nowhere else.
+  gmin put it near 2.4e12 V in a scratch deck of the model alone, which
+  stopped the first time step. Fix: a unit conductance on the node while
+  $abstime is zero, which holds the phase at the operating point and nowhere
+  else.
 
 Model frequency 0.44% low at mid-band
   The first model bench fitted the frequency as a cubic in itune through
-  four core runs released by en, and read 2.4359 GHz against 2.4465 GHz
-  for the whole IP at tt. Two causes. The enable edge kicks the cross-coupled
-  tail's filtered gate, which takes far longer than the run to recover, so
-  each released run sat 0.18% low. And a cubic in itune bends too little
-  between the band-end points. Fix: the frequency comes from runs held
-  enabled, the released runs give only the start-up time, and 1/f^2 is the
-  cubic, in the square root of itune, because the Miller capacitance follows
-  the pair's gm. The error fell to 0.046% at tt, 0.004% at slow_cold and
-  0.015% at fast_hot (scratch runs of the model bench before the CI run).
+  four core runs released by en, and read 2.4359 GHz against 2.4465 GHz for
+  the whole IP at tt (extracted core, a scratch run). Two causes. The enable
+  edge kicks the cross-coupled tail's filtered gate, which takes far longer
+  than the run to recover, so each released run sat 0.18% low. And a cubic
+  in itune bends too little between the band-end points. Fix: the frequency
+  comes from runs held enabled, the released runs give only the start-up
+  time, and 1/f^2 is the cubic, in the square root of itune, because the
+  Miller capacitance follows the pair's gm. The error fell to 0.046% at tt,
+  0.004% at slow_cold and 0.015% at fast_hot (scratch runs of the model
+  bench against the extracted core, before the CI run).
 
 Noise sweep read its integrated plot
   The model bench's .noise runs moved from one offset to a decade sweep, and
