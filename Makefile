@@ -9,7 +9,7 @@ GDS = build/layout/spalm_core.gds
 EXTRACTED = build/extracted/spalm_core_joined.spice
 OSDI = build/model/spalm.osdi
 
-.PHONY: setup layout layout-png extract model tune startup noise core check test signoff v2i-sweep crossings datasheet clean
+.PHONY: setup layout layout-png extract model tune startup noise core modes wake margins flatness check test signoff v2i-sweep crossings datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest klayout matplotlib
@@ -50,6 +50,22 @@ startup: setup extract model
 # phase-noise estimate and its terms at typical mid-band
 noise: setup extract model
 	signoff sim $(CONFIG) model --corner tt
+
+# power-down and standby current at typical
+modes: setup extract model
+	signoff sim $(CONFIG) modes --corner tt
+
+# wake, power-up and enable step at typical
+wake: setup extract model
+	signoff sim $(CONFIG) wake --corner tt
+
+# band ends and output in real use at typical, reference at 90 and 110 uA
+margins: setup extract model
+	signoff sim $(CONFIG) margins --corner tt --at ibias=90u,110u
+
+# tuning-gain flatness of the tune path at typical
+flatness: setup extract model
+	signoff sim $(CONFIG) flatness --corner tt
 
 # start-up of the drawn core alone at typical
 core: setup extract

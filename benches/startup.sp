@@ -5,11 +5,13 @@ Spalm start-up from enable at vtune 0.2, 0.7 and 1.2 V
 vdd vdd 0 {vdd}
 iref vdd ibias 100u
 rref vdd ibias 1meg
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
 ven ensrc 0 dc 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 ren ensrc en 1k
 vtune tunesrc 0 0.2
 rtune tunesrc vtune 1k
-xdut vdd 0 ibias en vtune outp outn tp tn spalm
+xdut vdd 0 ibias en pd vtune outp outn tp tn spalm
 * 100 ohm differential receiver, centre-tapped to ground
 rloadp outp 0 50
 rloadn outn 0 50

@@ -5,11 +5,13 @@ Spalm tune sweep, vtune 0.2 to 1.2 V
 vdd vdd 0 {vdd}
 iref vdd ibias 100u
 rref vdd ibias 1meg
-ven ensrc 0 {vdd}
+vpd pdsrc 0 pulse(0 0 0 100p 100p 1 2)
+rpd pdsrc pd 1k
+ven ensrc 0 pulse({vdd} {vdd} 0 100p 100p 1 2)
 ren ensrc en 1k
 vtune tunesrc 0 0.2
 rtune tunesrc vtune 1k
-xdut vdd 0 ibias en vtune outp outn tp tn spalm
+xdut vdd 0 ibias en pd vtune outp outn tp tn spalm
 * 100 ohm differential receiver, centre-tapped to ground
 rloadp outp 0 50
 rloadn outn 0 50
@@ -21,6 +23,9 @@ iprobe tn tp dc 0 ac 1
 * tank. The Miller coupling capacitors then hold their bias from the start, so
 * the point has settled long before the measured window.
 ikick tn tp dc 0 pulse(0 1m 0.1n 10p 10p 0.5n 1)
+* for the restarts of the edge run only
+ikick2 tn tp dc 0 pulse(0 0 0 10p 10p 0.5n 1)
+ioffset tn tp dc 0
 
 * TAIL SATURATION
 * One finger of each tail's output device, as drawn in spalm_core, copies its
@@ -135,13 +140,67 @@ end
 * The bias, the V2I and the filtered mirror gates stay on, so that release
 * takes nanoseconds. The idle current comes from a transient, since a failed
 * operating point would silently become one.
-alter ven dc = 0
+alter @ven[pulse] = [ 0 0 0 100p 100p 1 2 ]
 alter vtune dc = 0.7
 save vdd#branch tp tn
 tran 10p 20n 0 10p
 let idd = -i(vdd)
 let tank = v(tp) - v(tn)
 wrdata disabled.dat idd tank
+destroy all
+
+* EDGES
+* Device voltages over the mode changes, at vtune 0.2 V where the swing is
+* largest: en low from 20 to 40 ns, pd high from 80 to 200 ns, and the wake
+* that follows until 100 ns after ready rises. The restart at 40 ns is kicked,
+* and the one after the wake grows from 1 uA held across the tank. The
+* steps follow the truncation error, so this run comes last.
+alter vtune dc = 0.2
+alter @ven[pulse] = [ $&supply 0 20n 100p 100p 20n 1 ]
+alter @vpd[pulse] = [ 0 $&supply 80n 100p 100p 120n 1 ]
+alter @ikick2[pulse] = [ 0 10u 40n 10p 10p 0.5n 1 ]
+alter ioffset dc = 1u
+option reltol=1e-4 trtol=1
+save tp tn vdd en xdut.xready.ready xdut.xcore.gp xdut.xcore.gn xdut.xcore.dp xdut.xcore.dn xdut.xcore.ms xdut.xcore.mt xdut.xcore.mms xdut.xcore.xs xdut.xcore.xg xdut.xcore.mts xdut.xcore.dts xdut.xcore.dms xdut.itail xdut.itune xdut.xbuffer.dp xdut.xbuffer.dn xdut.xbuffer.sp xdut.xbuffer.sn xdut.xbuffer.tail xdut.xbuffer.leg xdut.ibuf
+let half = supply / 2
+stop when time > 300n
+tran 10p 15u 0 1n
+delete all
+stop when v(xdut.xready.ready) > $&half
+resume
+let stop_at = time[length(time) - 1] + 100n
+delete all
+stop when time > $&stop_at
+resume
+let tp_ = v(tp)
+let tn_ = v(tn)
+let vdd_ = v(vdd)
+let en_ = v(en)
+let gp = v(xdut.xcore.gp)
+let gn = v(xdut.xcore.gn)
+let dp = v(xdut.xcore.dp)
+let dn = v(xdut.xcore.dn)
+let ms = v(xdut.xcore.ms)
+let mt = v(xdut.xcore.mt)
+let mms = v(xdut.xcore.mms)
+let xs = v(xdut.xcore.xs)
+let xg = v(xdut.xcore.xg)
+let mts = v(xdut.xcore.mts)
+let dts = v(xdut.xcore.dts)
+let dms = v(xdut.xcore.dms)
+let itail = v(xdut.itail)
+let itune = v(xdut.itune)
+let bdp = v(xdut.xbuffer.dp)
+let bdn = v(xdut.xbuffer.dn)
+let bsp = v(xdut.xbuffer.sp)
+let bsn = v(xdut.xbuffer.sn)
+let btail = v(xdut.xbuffer.tail)
+let bleg = v(xdut.xbuffer.leg)
+let ibuf = v(xdut.ibuf)
+let window = time
+settype time window
+setscale window
+wrdata stress_edges.dat tp_ tn_ vdd_ en_ gp gn dp dn ms mt mms xs xg mts dts dms itail itune bdp bdn bsp bsn btail bleg ibuf
 .endc
 
 .end

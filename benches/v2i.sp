@@ -7,8 +7,9 @@ iref vdd ibias 100u
 rref vdd ibias 1meg
 
 * BLOCKS
-xbias vblock 0 ibias itail ibuf ifold vbm spalm_bias
-xv2i vblock 0 vtune ifold itune spalm_v2i
+* Power-down low and the fast-settle switches open, as while the oscillation runs.
+xbias vblock 0 ibias 0 vdd 0 vdd itail ibuf ifold vbm spalm_bias
+xv2i vblock 0 vtune 0 0 vdd ifold itune spalm_v2i
 
 * TUNE INPUT
 vtune vtune_src 0 0.7

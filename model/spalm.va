@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module spalm(vdd, vss, ibias, en, vtune, outp, outn);
-    inout vdd, vss, ibias, en, vtune, outp, outn;
-    electrical vdd, vss, ibias, en, vtune, outp, outn;
-    electrical phase, envelope, midp, midn;
+module spalm(vdd, vss, ibias, en, pd, vtune, outp, outn);
+    inout vdd, vss, ibias, en, pd, vtune, outp, outn;
+    electrical vdd, vss, ibias, en, pd, vtune, outp, outn;
+    electrical phase, envelope, wake_timer, midp, midn;
 
     // TUNING CURVE
     // itune(vtune) is the V2I's transfer, a cubic about vtune_mid. The Miller
@@ -35,9 +35,16 @@ module spalm(vdd, vss, ibias, en, vtune, outp, outn);
     parameter real r_out = 150 from (0:inf);        // ohm, series equivalent at the carrier
     parameter real c_out = 5e-12 from (0:inf);      // F
 
+    // MODES
+    // ready rises t_ready after pd falls or the supply comes up, as the
+    // RC timer of the IP with its Schmitt trigger at ready_share of vdd
+    parameter real t_ready = 6e-6 from (0:inf);     // s
+    parameter real ready_share = 0.8 from (0:1);
+
     // SUPPLY AND INPUTS
-    parameter real idd_on = 13e-3 from [0:inf);     // A
-    parameter real idd_off = 7e-3 from [0:inf);     // A
+    parameter real idd_on = 13e-3 from [0:inf);     // A, running
+    parameter real idd_off = 7e-3 from [0:inf);     // A, standby
+    parameter real idd_pd = 1e-7 from [0:inf);      // A, power-down
     parameter real r_ibias = 1e4 from (0:inf);      // ohm, the reference diode at 100 uA
     parameter real c_tune = 2e-12 from [0:inf);     // F
 
@@ -49,8 +56,11 @@ module spalm(vdd, vss, ibias, en, vtune, outp, outn);
     localparam real freq_ceiling = 1e11;            // Hz, keeps 1/f^2 positive
     localparam real itune_floor = 1e-9;             // A, keeps the slope finite
     localparam real points_per_cycle = 20;
+    localparam real clear_ratio = 1e4;              // the timer empties this much faster than it fills
+    localparam real idle_share = 1e-3;              // lets the step grow while the oscillation is off
 
     real vt, vc, u, itune, root_step, period, freq, gain, swing, enabled, drive;
+    real supply, down, ready, running;
 
     analog function real cubic;
         input x, c0, c1, c2, c3;
@@ -84,12 +94,23 @@ module spalm(vdd, vss, ibias, en, vtune, outp, outn);
         I(phase) <+ phase_scale * (ddt(V(phase)) - freq);
         if ($abstime <= 0)
             I(phase) <+ V(phase);
-        $bound_step(1 / (points_per_cycle * freq));
+
+        // MODES
+        // The wake timer fills toward vdd through t_ready's time constant while pd
+        // is low and empties at once when it rises.
+        supply = V(vdd, vss);
+        down = 0.5 * (1 + tanh((V(pd, vss) - 0.5 * supply) / en_width));
+        I(wake_timer) <+ t_ready / ln(1 / (1 - ready_share)) * ddt(V(wake_timer))
+                    + (V(wake_timer) - supply * (1 - down)) * (1 + clear_ratio * down);
+        ready = 0.5 * (1 + tanh((V(wake_timer) - ready_share * supply) / en_width));
+        enabled = 0.5 * (1 + tanh((V(en, vss) - 0.5 * supply) / en_width));
+        running = enabled * ready * (1 - down);
+        $bound_step(1 / (points_per_cycle * freq * max(running, idle_share)));
 
         // AMPLITUDE
-        // A first-order envelope reaches 90% of the swing t_start after en rises.
-        enabled = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / en_width));
-        I(envelope) <+ t_start / ln(10) * ddt(V(envelope)) + V(envelope) - enabled;
+        // A first-order envelope reaches 90% of the swing t_start after the
+        // oscillation is let run.
+        I(envelope) <+ t_start / ln(10) * ddt(V(envelope)) + V(envelope) - running;
         swing = max(cubic(itune - itune_mid, swing_0, swing_1, swing_2, swing_3), 0);
 
         // OUTPUT
@@ -103,7 +124,7 @@ module spalm(vdd, vss, ibias, en, vtune, outp, outn);
         I(midn, outn) <+ c_out * ddt(V(midn, outn));
 
         // SUPPLY AND INPUTS
-        I(vdd, vss) <+ idd_off + (idd_on - idd_off) * enabled;
+        I(vdd, vss) <+ (idd_off + (idd_on - idd_off) * running) * (1 - down) + idd_pd * down;
         I(ibias, vss) <+ V(ibias, vss) / r_ibias;
         I(vtune, vss) <+ c_tune * ddt(V(vtune, vss));
     end

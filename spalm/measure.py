@@ -332,3 +332,67 @@ def is_silent(t, v, min_amplitude, min_cycles, decay_tolerance=0.2):
     first = np.mean(amplitudes[:quarter])
     last = np.mean(amplitudes[-quarter:])
     return bool(last < (1 - decay_tolerance) * first)
+
+
+# EVENTS AND WINDOWS
+
+def crossing(t, v, level, rising=True, after=None):
+    """First time v crosses level in the given direction, after the given time."""
+    t, v = check_trace(t, v)
+    level = check_scalar(level, "level")
+    after = t[0] if after is None else check_scalar(after, "after")
+    signed = v - level if rising else level - v
+    hits = np.flatnonzero((signed[:-1] < 0) & (signed[1:] >= 0) & (t[1:] > after))
+    if hits.size == 0:
+        edge = "rising" if rising else "falling"
+        raise MeasureError(f"no {edge} crossing of {level:.4g} V after {after:.4g} s")
+    k = hits[0]
+    return float(t[k] - signed[k] * (t[k + 1] - t[k]) / (signed[k + 1] - signed[k]))
+
+
+def oscillation_start(t, v, level, after):
+    """Time at which the half-cycle envelope of v first reaches level after the given time,
+    interpolated between the peaks on either side."""
+    t, v = check_trace(t, v)
+    level = check_scalar(level, "level", above=0.0)
+    after = check_scalar(after, "after")
+    crossings = _zero_crossings(t, v)
+    if crossings.size < 2:
+        raise MeasureError("the oscillation never starts: fewer than two zero crossings")
+    t_env, a_env = _half_cycle_peaks(t, v, crossings)
+    later = np.flatnonzero((t_env > after) & (a_env >= level))
+    if later.size == 0:
+        raise MeasureError(f"the oscillation never reaches {level:.4g} V after {after:.4g} s")
+    k = later[0]
+    if k == 0 or t_env[k - 1] <= after:
+        return float(t_env[k])
+    return float(t_env[k - 1] + (level - a_env[k - 1]) * (t_env[k] - t_env[k - 1])
+                 / (a_env[k] - a_env[k - 1]))
+
+
+def window_error(t, v, reference, start, length, hysteresis=0.0):
+    """Frequency over [start, start + length] as a share off the reference frequency."""
+    t, v = check_trace(t, v)
+    reference = check_scalar(reference, "reference frequency", above=0.0)
+    start = check_scalar(start, "window start")
+    length = check_scalar(length, "window length", above=0.0)
+    if start < t[0] or start + length > t[-1]:
+        raise MeasureError(
+            f"window {start:.6g} to {start + length:.6g} s lies outside the data "
+            f"({t[0]:.6g} to {t[-1]:.6g} s)")
+    keep = (t >= start) & (t <= start + length)
+    return frequency(t[keep], v[keep], 0.0, hysteresis) / reference - 1
+
+
+def largest_window_error(t, v, reference, first, last, length, step, hysteresis=0.0):
+    """The signed error of largest size over windows that start from first to last, each step
+    apart, with the start of that window."""
+    first = check_scalar(first, "first window start")
+    last = check_scalar(last, "last window start")
+    step = check_scalar(step, "window step", above=0.0)
+    if last < first:
+        raise MeasureError(f"last window start {last:.6g} s is before the first {first:.6g} s")
+    starts = first + step * np.arange(int(np.floor((last - first) / step + 1e-9)) + 1)
+    errors = [window_error(t, v, reference, start, length, hysteresis) for start in starts]
+    k = int(np.argmax(np.abs(errors)))
+    return float(errors[k]), float(starts[k])

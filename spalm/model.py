@@ -27,6 +27,12 @@ MAX_DRIFT = 1e-3        # largest share the frequency may move between the windo
 STEP = 0.02             # relative step of the cross-coupled tail current
 VBM_STEP = 0.01         # V step of the Miller gate bias
 PUSH_STEP = 0.05        # V step of vdd for the pushing
+OPEN_SHARE = 0.1        # settle below this share of vdd leaves the fast-settle switches open
+PD_FALL = 0.5e-6        # pd edge of the wake runs
+DOWN_STOP = 20e-6       # power-down run, averaged over its last quarter
+WAKE_STOP = 12e-6
+QUIET_SWING = 0.01      # V, largest tank swing in power-down
+MODEL_WAKE_TAIL = 50e-9  # the model's wake run goes on this long past the fitted ready
 IBIAS = 100e-6
 LOAD = 50               # ohm, each side of the receiver
 BENCH = ("rref", "rtune", "rloadp", "rloadn")
@@ -36,7 +42,7 @@ PROBES = {
     "xtank": {"ct": "tank_ct"},
     "xmiller": {"ct": "miller_ct"},
     "xcore": {"itail": "core_itail", "itune": "core_itune"},
-    "xbuffer": {"ibuf": "buffer_ibuf"},
+    "xbuffer": {"ibuf": "buffer_ibuf", "vdd": "buffer_supply"},
 }
 TRANSFER_PROBES = {
     "xcore": {"itail": "core_itail", "itune": "core_itune"},
@@ -134,7 +140,12 @@ COMMON = """\
 .include {header}
 .include {netlist}
 .include top_definitions.sp
+* the ideal coils of the specification
+.param cturn=0 cground=0
 vdd vdd 0 {{vdd}}
+* pd held low unless a run alters it
+vpd pdsrc 0 pulse(0 0 0 100p 100p 1 2)
+rpd pdsrc pd 1k
 * 100 ohm differential receiver, centre-tapped to ground
 rloadp outp 0 50
 rloadn outn 0 50
@@ -258,7 +269,10 @@ model: buffer output impedance
 .include {netlist}
 .include top_definitions.sp
 vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
+* the buffer running, its fast-settle switch open
+vrun run 0 {{vdd}}
+vsettle settle 0 0
+vsettleb settleb 0 {{vdd}}
 iibuf vdd ibuf dc {ibuf}
 ribuf vdd ibuf 1meg
 * tank nodes at the coil's centre-tap level, the other side loaded
@@ -286,9 +300,11 @@ iref vdd ibias 100u
 rref vdd ibias 1meg
 ven ensrc 0 pulse(0 {{vdd}} {release} 50p 50p 1 2)
 ren ensrc en 1k
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
 vtune tunesrc 0 dc {vtune}
 rtune tunesrc vtune 1k
-nspalm vdd 0 ibias en vtune outp outn spalm_model
+nspalm vdd 0 ibias en pd vtune outp outn spalm_model
 rloadp outp 0 50
 rloadn outn 0 50
 .model spalm_model spalm
@@ -317,8 +333,10 @@ ikick tn tp dc 0 pulse(0 1m 0.1n 10p 10p 0.5n 1)
 * tail currents read through 0 V sources at the coil centre taps
 vsense_tank vdd tank_ct 0
 vsense_miller lc miller_ct 0
+vsense_buffer vdd buffer_supply 0
 htank tank_sense 0 vsense_tank 1
 hmiller miller_sense 0 vsense_miller 1
+hbuffer buffer_sense 0 vsense_buffer 1
 {senses}
 
 .control
@@ -331,7 +349,11 @@ let offset = v(tp) - v(tn)
 let xcp_tail = i(vsense_tank)
 let miller_tail = i(vsense_miller)
 let coil_r = @r.xtank.ra[resistance] + @r.xtank.rb[resistance]
+let buffer_tail = i(vsense_buffer)
+let settle = v(settle)
 echo "offset $&offset" > operating.txt
+echo "buffer_tail $&buffer_tail" >> operating.txt
+echo "settle $&settle" >> operating.txt
 echo "itail $&itail" >> operating.txt
 echo "itune $&itune" >> operating.txt
 echo "ibuf $&ibuf" >> operating.txt
@@ -390,6 +412,68 @@ wrdata whole_{name}.dat tank out idd
 destroy all
 """
 
+# The reference hangs on its own source, so i(vdd) is the IP's current alone.
+MODES = """\
+model: power-down current and wake of the IP
+{common}
+ven ensrc 0 0
+ren ensrc en 1k
+vbench vbench 0 {{vdd}}
+iref vbench ibias 100u
+rref vbench ibias 1meg
+vtune tunesrc 0 dc {vtune}
+rtune tunesrc vtune 1k
+{instances}
+
+.control
+{save_settings}
+save vdd#branch pd xready.ready xready.r tp tn
+let supply = @vdd[dc]
+alter @vpd[pulse] = [ $&supply $&supply 0 100p 100p 1 2 ]
+tran 10n {down_stop} 0 1u
+let idd = -i(vdd)
+let tank = v(tp) - v(tn)
+wrdata down.dat idd tank
+destroy all
+alter @vpd[pulse] = [ $&supply 0 {pd_fall} 100p 100p 1 2 ]
+tran 10n {wake_stop} 0 20n
+let ready = v(xready.ready)
+let timer = v(xready.r)
+wrdata wake.dat pd ready timer
+.endc
+.end
+"""
+
+# the model, woken by pd with en high, and its power-down current
+MODEL_WAKE = """\
+model: Verilog-A model woken by pd
+.include {header}
+vdd vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+iref vbench ibias 100u
+rref vbench ibias 1meg
+ven ensrc 0 {{vdd}}
+ren ensrc en 1k
+vpd pdsrc 0 pulse({{vdd}} 0 {pd_fall} 100p 100p 1 2)
+rpd pdsrc pd 1k
+vtune tunesrc 0 dc {vtune}
+rtune tunesrc vtune 1k
+nspalm vdd 0 ibias en pd vtune outp outn spalm_model
+rloadp outp 0 50
+rloadn outn 0 50
+.model spalm_model spalm
+{parameters}
+
+.control
+{save_settings}
+tran 10p {stop} 0 1n
+let out = v(outp) - v(outn)
+let idd = -i(vdd)
+wrdata model_wake.dat out idd pd
+.endc
+.end
+"""
+
 NOISE_RUN = """\
 noise v({node}) vtune dec 1 {first_offset} {last_offset} 1
 setplot previous
@@ -399,8 +483,9 @@ let bench = sqrt({bench})
 wrdata noise_{name}.dat total bench
 """
 
-# the Miller tail, the cross-coupled tail and one Miller gate
-NOISE_NODES = {"miller": "miller_sense", "xcp": "tank_sense", "gate": "xcore.gp"}
+# the Miller tail, the cross-coupled tail, the buffer tail and one Miller gate
+NOISE_NODES = {"miller": "miller_sense", "xcp": "tank_sense", "buffer": "buffer_sense",
+               "gate": "xcore.gp"}
 
 TANK_NOISE = """\
 model: tank noise at the carrier
@@ -502,8 +587,25 @@ def output_impedance(path, frequency):
     return fit.series_rc(impedance, frequency)
 
 
-def model_parameters(transfer, points, itune_fit, r_out, c_out, capacitance):
-    """The Verilog-A parameters from the V2I run, the core points and the buffer run."""
+def modes_run(folder, half):
+    """Power-down current and ready delay of the IP from the modes deck's runs."""
+    down = read_waveform(folder / "down.dat", ("idd", "tank"))
+    t = down["time"]
+    swing = float(np.max(np.abs(down["tank"])))
+    if swing > QUIET_SWING:
+        raise ModelError(f"the tank swings {swing:.3g} V in power-down")
+    end = window(down, t[-1] - 0.25 * (t[-1] - t[0]))
+    wake = read_waveform(folder / "wake.dat", ("pd", "ready", "timer"))
+    falls = measure.crossing(wake["time"], wake["pd"], half, rising=False)
+    ready = measure.crossing(wake["time"], wake["ready"], half, after=falls)
+    share = np.interp(ready, wake["time"], wake["timer"]) / (2 * half)
+    return {"idd_pd": measure.time_average(end["time"], end["idd"]), "t_ready": ready - falls,
+            "ready_share": float(share)}
+
+
+def model_parameters(transfer, points, itune_fit, r_out, c_out, capacitance, modes):
+    """The Verilog-A parameters from the V2I run, the core points, the buffer run and the
+    modes run."""
     itune_mid = itune_fit[0]
     itunes = [point["bias"]["itune"] for point in points]
     roots = np.sqrt(itunes)
@@ -525,9 +627,16 @@ def model_parameters(transfer, points, itune_fit, r_out, c_out, capacitance):
         "idd_off": np.mean([point["idd_off"] + point["bias"]["idd_tune"] for point in points]),
         "r_ibias": float(np.mean(transfer["vibias"])) / IBIAS,
         "c_tune": np.mean(list(capacitance.values())),
+        "idd_pd": modes["idd_pd"],
+        "t_ready": modes["t_ready"],
+        "ready_share": modes["ready_share"],
     }
-    for name in ("r_out", "c_out", "t_start", "r_ibias", "c_tune", "period_0", "swing_0"):
+    for name in ("r_out", "c_out", "t_start", "r_ibias", "c_tune", "period_0", "swing_0",
+                 "t_ready"):
         measure.check_scalar(parameters[name], f"model parameter {name}", above=0.0)
+    measure.check_scalar(parameters["idd_pd"], "model parameter idd_pd", minimum=0.0)
+    measure.check_scalar(parameters["ready_share"], "model parameter ready_share", above=0.0,
+                         below=1.0)
     return {name: float(value) for name, value in parameters.items()}
 
 
@@ -566,6 +675,7 @@ def sensitivities(frequencies):
     """Frequency per unit relative tail current and per volt of vbm, by central differences."""
     return {
         "xcp_tail": (frequencies["itail_up"] - frequencies["itail_down"]) / (2 * STEP),
+        "buffer_tail": (frequencies["ibuf_up"] - frequencies["ibuf_down"]) / (2 * STEP),
         "gate_bias": (frequencies["vbm_up"] - frequencies["vbm_down"]) / (2 * VBM_STEP),
     }
 
@@ -589,16 +699,19 @@ def estimate(operating, noise, tank_noise, tank, slopes, carrier, amplitude, off
     own = measure.less_in_power
     tune_noise = own(noise["miller_total"], noise["miller_bench"], "Miller tail noise")
     tail_noise = own(noise["xcp_total"], noise["xcp_bench"], "cross-coupled tail noise")
+    buffer_noise = own(noise["buffer_total"], noise["buffer_bench"], "buffer tail noise")
     gate_single = own(noise["gate_total"], noise["gate_bench"], "Miller gate noise")
     gate_noise = phase_noise.common_mode_density(gate_single, noise["gates_difference"])
 
     relative_tune = tune_noise / operating["miller_tail"]
     relative_tail = tail_noise / operating["xcp_tail"]
+    relative_buffer = buffer_noise / operating["buffer_tail"]
     return {
         "core": phase_noise.leeson_dbc_hz(tank_noise, tank["loss"], tank["q"], carrier,
                                           offset, amplitude),
         "tune": phase_noise.fm_dbc_hz(slopes["tune"], relative_tune, offset),
         "xcp_tail": phase_noise.fm_dbc_hz(slopes["xcp_tail"], relative_tail, offset),
+        "buffer_tail": phase_noise.fm_dbc_hz(slopes["buffer_tail"], relative_buffer, offset),
         "gate_bias": phase_noise.fm_dbc_hz(slopes["gate_bias"], gate_noise, offset),
     }
 
@@ -669,7 +782,15 @@ def main():
         r_out, c_out = output_impedance(folder / "output.dat", mean_frequency)
 
         # MODEL RUN
-        parameters = model_parameters(transfer, points, itune_fit, r_out, c_out, capacitance)
+        # POWER-DOWN AND WAKE
+        run(folder, "modes.sp", MODES.format(
+            common=common, save_settings=SAVE_SETTINGS, vtune=VTUNE, down_stop=DOWN_STOP,
+            pd_fall=PD_FALL, wake_stop=WAKE_STOP,
+            instances="\n".join(instance_lines(instances, ports))))
+        modes = modes_run(folder, vdd / 2)
+
+        parameters = model_parameters(transfer, points, itune_fit, r_out, c_out, capacitance,
+                                      modes)
         run(folder, "model.sp", MODEL.format(
             header=header, save_settings=SAVE_SETTINGS, release=RELEASE, vtune=VTUNE,
             stop=STOP, parameters=model_card(parameters)))
@@ -680,6 +801,15 @@ def main():
         t_model = measure.t90(model_data["time"], model_data["out"], RELEASE, WINDOW,
                               END_SHARE * v_model)
         gain = tuning_gain(parameters, VTUNE)
+        run(folder, "model_wake.sp", MODEL_WAKE.format(
+            header=header, save_settings=SAVE_SETTINGS, pd_fall=PD_FALL, vtune=VTUNE,
+            stop=PD_FALL + parameters["t_ready"] + MODEL_WAKE_TAIL,
+            parameters=model_card(parameters)))
+        model_wake = read_waveform(folder / "model_wake.dat", ("out", "idd", "pd"))
+        before = window(model_wake, 0.5 * PD_FALL, PD_FALL)
+        model_idd_pd = measure.time_average(before["time"], before["idd"])
+        model_ready = measure.oscillation_start(
+            model_wake["time"], model_wake["out"], END_SHARE * v_model, PD_FALL) - PD_FALL
 
         # WHOLE IP
         probed = instance_lines(instances, ports, PROBES)
@@ -699,6 +829,10 @@ def main():
         if abs(operating["offset"]) > 1e-3:
             raise ModelError(
                 f"the operating point is latched ({operating['offset']:.3g} V across the tank)")
+        if operating["settle"] > OPEN_SHARE * vdd:
+            raise ModelError(
+                f"settle is at {operating['settle']:.3g} V at the operating point, so the noise "
+                "runs would see the fast-settle switches closed")
         whole = steady(folder / "whole.dat")
         carrier, amplitude = whole["frequency"], whole["amplitude"]
         f_up = steady(folder / "whole_up.dat")["frequency"]
@@ -722,6 +856,8 @@ def main():
             "miller": read_waveform(folder / "noise_miller.dat", ("total", "bench"),
                                     scale="frequency"),
             "xcp": read_waveform(folder / "noise_xcp.dat", ("total", "bench"), scale="frequency"),
+            "buffer": read_waveform(folder / "noise_buffer.dat", ("total", "bench"),
+                                    scale="frequency"),
             "gate": read_waveform(folder / "noise_gate.dat", ("total", "bench"),
                                   scale="frequency"),
             "gates": read_waveform(folder / "noise_gate_difference.dat", ("difference",),
@@ -734,6 +870,7 @@ def main():
         cases = {}
         for sign, label in ((1, "up"), (-1, "down")):
             cases[f"itail_{label}"] = nominal | {"itail": nominal["itail"] * (1 + sign * STEP)}
+            cases[f"ibuf_{label}"] = nominal | {"ibuf": nominal["ibuf"] * (1 + sign * STEP)}
             cases[f"vbm_{label}"] = nominal | {"vbm": nominal["vbm"] + sign * VBM_STEP}
         run(folder, "alone.sp", ALONE.format(
             common=common, save_settings=SAVE_SETTINGS, enable=STEADY.format(),
@@ -776,9 +913,11 @@ def main():
         ("amplitude_mv", 1e3 * amplitude),
         ("k_tune_mhz", slopes["tune"] / 1e6),
         ("k_xcp_tail_mhz", slopes["xcp_tail"] / 1e6),
+        ("k_buffer_tail_mhz", slopes["buffer_tail"] / 1e6),
         ("k_gate_bias_mhz_per_v", slopes["gate_bias"] / 1e6),
         ("miller_tail_ua", 1e6 * operating["miller_tail"]),
         ("xcp_tail_ua", 1e6 * operating["xcp_tail"]),
+        ("buffer_tail_ua", 1e6 * operating["buffer_tail"]),
         ("drift_mid_ppm", 1e6 * whole["drift"]),
     ]
     residual, where = fit.largest_residual(itune_fit, transfer["v-sweep"], transfer["itune"],
@@ -791,6 +930,10 @@ def main():
         ("model_idd_on_ma", 1e3 * parameters["idd_on"]),
         ("model_idd_off_ma", 1e3 * parameters["idd_off"]),
         ("model_c_tune_pf", 1e12 * parameters["c_tune"]),
+        ("ready_us", 1e6 * parameters["t_ready"]),
+        ("model_ready_us", 1e6 * model_ready),
+        ("pd_current_ua", 1e6 * parameters["idd_pd"]),
+        ("model_pd_current_ua", 1e6 * model_idd_pd),
     ]
     for k, point in enumerate(points):
         figures += [(f"core_f_ghz_{k}", point["frequency"] / 1e9),
@@ -802,8 +945,9 @@ def main():
           f"{len(points)} tune currents and the buffer run at this corner")
     print("model: pn_*_dbc_hz are estimates from .noise at the operating point, not a "
           "periodic noise analysis: Leeson with the loaded Q for the tank, and the tune path, "
-          "cross-coupled tail and Miller gate bias each as narrow-band FM, the tune path "
-          "through the model's own tuning gain")
+          "cross-coupled tail, buffer tail and Miller gate bias each as narrow-band FM, the "
+          "tune path through the model's own tuning gain; the noise runs see the fast-settle "
+          "switches open")
     return 0
 
 

@@ -6,6 +6,8 @@ from spalm.measure import (MeasureError, check_scalar, check_trace, check_vector
                            rising_crossings)
 
 GROUND = "0"
+RAIL_TOLERANCE = 0.05    # V, a net this close to vdd or ground sits on that rail
+OVER_SUPPLY = 0.005      # V, more than vdd across a device than this always counts
 
 
 # SMALL-SIGNAL TANK
@@ -104,11 +106,15 @@ def tail_headroom(t, drain, vdsat):
 
 # DEVICE STRESS
 
-def largest_differences(t, nodes, devices):
+def largest_differences(t, nodes, devices, supply=None):
     """Largest |vds|, |vgs| and |vgd| over time and devices.
 
     nodes maps a net to its waveform and devices maps a device to its
-    (drain, gate, source) nets. Returns {"vds": (volts, device), ...}."""
+    (drain, gate, source) nets. Returns {"vds": (volts, device), ...}.
+    With supply, the name of the vdd net, a sample is left out where the two
+    terminals sit on the two rails with no more than vdd between them, so
+    that a device that only vdd itself lies across (an off switch, a gate at
+    a rail) does not count."""
     t = _time(t)
     if not isinstance(nodes, Mapping) or not isinstance(devices, Mapping):
         raise MeasureError("nodes and devices must each map names, to waveforms and to nets")
@@ -119,6 +125,8 @@ def largest_differences(t, nodes, devices):
         waveforms[net] = _same_length(t, values, f"net {net}")
     if not devices:
         raise MeasureError("no devices")
+    if supply is not None and supply not in waveforms:
+        raise MeasureError(f"the supply net {supply} has no waveform")
 
     largest = {"vds": (-1.0, None), "vgs": (-1.0, None), "vgd": (-1.0, None)}
     for device, terminals in devices.items():
@@ -130,12 +138,24 @@ def largest_differences(t, nodes, devices):
             raise MeasureError(
                 f"device {device} names nets without a waveform: {', '.join(map(str, missing))}")
         drain, gate, source = (waveforms[net] for net in terminals)
-        for name, difference in (("vds", drain - source), ("vgs", gate - source),
-                                 ("vgd", gate - drain)):
-            value = float(np.max(np.abs(difference)))
+        for name, high, low in (("vds", drain, source), ("vgs", gate, source),
+                                ("vgd", gate, drain)):
+            difference = np.abs(high - low)
+            if supply is not None:
+                difference = np.where(_across_rails(high, low, waveforms[supply]), 0.0,
+                                      difference)
+            value = float(np.max(difference))
             if value > largest[name][0]:
                 largest[name] = (value, device)
     return largest
+
+
+def _across_rails(one, other, vdd):
+    """Samples at which one net is at vdd and the other at ground, or the other way round,
+    with no more than vdd between them."""
+    on_rails = ((np.abs(one - vdd) <= RAIL_TOLERANCE) & (np.abs(other) <= RAIL_TOLERANCE)) | \
+               ((np.abs(other - vdd) <= RAIL_TOLERANCE) & (np.abs(one) <= RAIL_TOLERANCE))
+    return on_rails & (np.abs(one - other) <= vdd + OVER_SUPPLY)
 
 
 # HELPERS

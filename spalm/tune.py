@@ -101,6 +101,14 @@ def measure_small_signal(folder, point):
                                   near=point.get("frequency"))
 
 
+def edge_stress(folder):
+    """Device voltages over the en and pd edges, leaving out devices that only vdd lies across."""
+    data = read_waveform(folder / "stress_edges.dat", scale="window")
+    t = data.pop("window")
+    nodes = {NETS.get(name, name): values for name, values in data.items()}
+    return largest_differences(t, nodes, DEVICES, supply="vdd")
+
+
 def disabled_current(folder):
     """Supply current with en low, over the second half of its transient."""
     data = read_waveform(folder / "disabled.dat", ("idd", "tank"))
@@ -112,8 +120,9 @@ def disabled_current(folder):
     return measure.time_average(half["time"], half["idd"])
 
 
-def summarize(points):
-    """The bench's figures, in print order, from the points in vtune order."""
+def summarize(points, edges=None):
+    """The bench's figures, in print order, from the points in vtune order and the device
+    voltages over the mode edges."""
     figures = []
     silent = [point for point in points if point["silent"]]
     figures.append(("points_silent", len(silent)))
@@ -135,8 +144,11 @@ def summarize(points):
     if sounding:
         figures.append(("xcp_headroom_mv", 1e3 * min(point["xcp_headroom"] for point in sounding)))
         for kind in ("vds", "vgs", "vgd"):
-            value, device = max(point["stress"][kind] for point in sounding)
+            value, device = max([point["stress"][kind] for point in sounding]
+                                + ([edges[kind]] if edges else []))
             figures.append((f"{kind}_max_mv", 1e3 * value))
+    if edges:
+        figures += [(f"{kind}_edges_max_mv", 1e3 * edges[kind][0]) for kind in ("vds", "vgs", "vgd")]
     for point in points:
         if point["label"] == MID:
             figures += [(f"{name}_ua", 1e6 * value) for name, value in point["bias"].items()]
@@ -150,14 +162,19 @@ def summarize(points):
     return figures
 
 
-def stress_devices(points):
+def stress_devices(points, edges=None):
     """Which device has each largest terminal difference, for the log."""
     sounding = [point for point in points if not point["silent"]]
     lines = []
     for kind in ("vds", "vgs", "vgd"):
         if sounding:
             value, device = max(point["stress"][kind] for point in sounding)
-            lines.append(f"tune: largest |{kind}| is {1e3 * value:.0f} mV, on {device}")
+            lines.append(f"tune: largest |{kind}| over the tune points is {1e3 * value:.0f} mV, "
+                         f"on {device}")
+        if edges:
+            value, device = edges[kind]
+            lines.append(f"tune: largest |{kind}| over the en and pd edges is "
+                         f"{1e3 * value:.0f} mV, on {device}")
     return lines
 
 
@@ -167,6 +184,7 @@ def main():
     try:
         points = [measure_point(folder, label, vdd) for label in LABELS]
         idle = disabled_current(folder)
+        edges = edge_stress(folder)
     except (WaveformError, measure.MeasureError) as error:
         print(f"tune: {error}", file=sys.stderr)
         return 1
@@ -179,10 +197,10 @@ def main():
             except (WaveformError, measure.MeasureError) as error:
                 print(f"tune: no loaded Q at vtune = {point['vtune']:.2f} V: {error}")
 
-    for name, value in summarize(points):
+    for name, value in summarize(points, edges):
         print(f"{name} = {value:.6g}")
     print(f"supply_off_ma = {1e3 * idle:.6g}")
-    for line in stress_devices(points):
+    for line in stress_devices(points, edges):
         print(line)
     for point in points:
         if point["silent"]:

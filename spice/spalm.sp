@@ -1,3 +1,4 @@
+.include spalm_ready.sp
 .include spalm_core.sp
 .include spalm_v2i.sp
 .include spalm_buffer.sp
@@ -29,20 +30,34 @@ cvtune vtune vss 20f
 cifold ifold vss 20f
 .ends spalm_v2i_wires
 
-* tp and tn are the tank pins, brought out for the bench's start-up kick
-.subckt spalm vdd vss ibias en vtune outp outn tp tn
+* control lines, about 200 um of metal2 each from spalm_ready to the blocks
+.subckt spalm_ready_wires vss pdi pdb run runb settle settleb
+cpdi pdi vss 30f
+cpdb pdb vss 30f
+crun run vss 30f
+crunb runb vss 30f
+csettle settle vss 30f
+csettleb settleb vss 30f
+.ends spalm_ready_wires
 
-xbias vdd vss ibias itail ibuf ifold vbm spalm_bias
-xv2i vdd vss vtune ifold itune spalm_v2i
-xcore vdd vss tp tn lp ln lc en vbm itail itune spalm_core
-xbuffer vdd vss tp tn en outp outn ibuf spalm_buffer
+* tp and tn are the tank pins, brought out for the bench's start-up kick.
+* cturn and cground give both coils a drawn coil's capacitance, for the
+* real-use bench only.
+.subckt spalm vdd vss ibias en pd vtune outp outn tp tn cturn=0 cground=0
+
+xready vdd vss pd en pdi pdb run runb settle settleb spalm_ready
+xbias vdd vss ibias pdi pdb settle settleb itail ibuf ifold vbm spalm_bias
+xv2i vdd vss vtune pdi settle settleb ifold itune spalm_v2i
+xcore vdd vss tp tn lp ln lc run vbm itail itune spalm_core
+xbuffer vdd vss tp tn run settle settleb outp outn ibuf spalm_buffer
 
 * tank coil 9.2 nH and Miller coil 9 nH, differential
-xtank tp tn vdd spalm_coil l=9.2n q=10
-xmiller lp ln lc spalm_coil l=9n q=10
+xtank tp tn vdd vss spalm_coil l=9.2n q=10 cturn={cturn} cground={cground}
+xmiller lp ln lc vss spalm_coil l=9n q=10 cturn={cturn} cground={cground}
 
 xroutes vss tp tn lp ln spalm_routes
 xbufferw vss outp outn ibuf spalm_buffer_wires
 xv2iw vss vtune ifold spalm_v2i_wires
+xreadyw vss pdi pdb run runb settle settleb spalm_ready_wires
 
 .ends spalm

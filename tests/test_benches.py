@@ -133,6 +133,8 @@ def tune_folder(tmp_path, frequencies, amplitude=0.07, chirp_label=None):
             "ms": np.full(window.size, 0.4),
             "bdp": 1.5 - 0.2 * np.sin(wphase), "bdn": 1.5 + 0.2 * np.sin(wphase)})
         write_columns(tmp_path / f"stress_{label}.dat", {"window": window, **nets})
+        if label == "02":
+            edge_nets(tmp_path, window, nets)
 
         bias = "".join(f"{name} {value}\n" for name, value in BIAS.items())
         lines = (f"vtune {int(label) / 10}\nmiller_vdsat 0.15\nxcp_vdsat 0.2\n"
@@ -150,6 +152,20 @@ def tune_folder(tmp_path, frequencies, amplitude=0.07, chirp_label=None):
     idle = np.arange(0, 20e-9, 10e-12)
     write_columns(tmp_path / "disabled.dat", {
         "time": idle, "idd": np.full(idle.size, 2.4e-3), "tank": np.full(idle.size, 1e-6)})
+
+
+def edge_nets(tmp_path, window, nets):
+    """The edge run: the point's nets, with en low for a stretch while the Miller switch's
+    source ms rests at 0.3 V, and a stretch in power-down where vdd lies across the pair
+    drains with the Miller source at vss."""
+    edges = dict(nets)
+    low = (window > window[0] + 1e-9) & (window < window[0] + 2e-9)
+    down = window > window[0] + 3e-9
+    edges["en_"] = np.where(low | down, 0.0, nets["en_"])
+    edges["ms"] = np.select([low, down], [0.3, 0.0], nets["ms"])
+    for net in ("dp", "dn"):
+        edges[net] = np.where(down, 1.8, nets[net])
+    write_columns(tmp_path / "stress_edges.dat", {"window": window, **edges})
 
 
 def run_tune(tmp_path, monkeypatch, capsys):
@@ -177,12 +193,18 @@ def test_tune_main_on_known_waveforms(tmp_path, monkeypatch, capsys):
     # mt - mms less vdsat: 0.35 - 0.15 - 0.15; xs - mts less vdsat: 0.9 - 0.25 - 0.2
     assert float(lines["miller_headroom_mv_07"]) == pytest.approx(50, abs=1e-6)
     assert float(lines["xcp_headroom_mv"]) == pytest.approx(450, abs=1e-6)
-    # largest |vds| is the Miller pair's drain peak of 1.75 V over 0.4 V, ahead of
-    # the cross-coupled pair's 2.1 - 0.9 V; largest |vgs| the Miller switch's
-    # 1.8 - 0.35 V, ahead of the buffer switch's 1.8 - 0.4 V
-    assert float(lines["vds_max_mv"]) == pytest.approx(1350, abs=2)
+    # over the tune points the largest |vds| is the Miller pair's drain peak of 1.75 V
+    # over 0.4 V, ahead of the cross-coupled pair's 2.1 - 0.9 V; largest |vgs| the
+    # Miller switch's 1.8 - 0.35 V, ahead of the buffer switch's 1.8 - 0.4 V
     assert float(lines["vgs_max_mv"]) == pytest.approx(1450, abs=2)
-    assert "largest |vgs| is 1450 mV, on core xsm" in captured.out
+    assert "largest |vgs| over the tune points is 1450 mV, on core xsm" in captured.out
+    assert "largest |vds| over the tune points is 1350 mV, on core xm" in captured.out
+    # Over the edges the Miller drain peaks at 1.75 V over ms at 0.3 V while en is low.
+    # In power-down the drains sit at vdd over ms at vss, 1.8 V, which only vdd lies
+    # across, so it is left out.
+    assert float(lines["vds_edges_max_mv"]) == pytest.approx(1450, abs=2)
+    assert float(lines["vds_max_mv"]) == pytest.approx(1450, abs=2)
+    assert "largest |vds| over the en and pd edges is 1450 mV, on core xm" in captured.out
     # loss 4 mS against the pair's 8 mS
     assert float(lines["loop_gain_02"]) == pytest.approx(2.0, rel=1e-3)
     assert float(lines["ifold_ua"]) == pytest.approx(1600)

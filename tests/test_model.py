@@ -303,11 +303,12 @@ def core_points(t90s=(1.5e-9, 3.2e-9, 2.0e-9, 2.4e-9)):
 
 
 CAPACITANCE = {"c_tune_low": 1.8e-12, "c_tune_high": 2.2e-12}
+MODES = {"idd_pd": 0.4e-6, "t_ready": 6.1e-6, "ready_share": 0.8}
 
 
-def fitted(points=None, capacitance=CAPACITANCE):
+def fitted(points=None, capacitance=CAPACITANCE, modes=MODES):
     return model.model_parameters(transfer_columns(), core_points() if points is None else points,
-                                  ITUNE_FIT, 40.0, 2e-12, capacitance)
+                                  ITUNE_FIT, 40.0, 2e-12, capacitance, modes)
 
 
 def test_model_parameters_reproduce_the_tuning_law():
@@ -348,6 +349,9 @@ def test_model_parameters_bench_figures():
     # the mean of 0.79 and 0.81 V at 100 uA
     assert parameters["r_ibias"] == pytest.approx(8e3, rel=1e-9)
     assert parameters["c_tune"] == pytest.approx(2e-12, rel=1e-9)
+    assert parameters["idd_pd"] == 0.4e-6
+    assert parameters["t_ready"] == 6.1e-6
+    assert parameters["ready_share"] == 0.8
     assert all(type(value) is float for value in parameters.values())
 
 
@@ -362,9 +366,46 @@ def test_model_parameters_reject_a_negative_capacitance():
         fitted(capacitance={"c_tune_low": -3e-12, "c_tune_high": 1e-12})
 
 
+@pytest.mark.parametrize("modes, fault", [
+    (MODES | {"idd_pd": -1e-9}, "model parameter idd_pd is -1e-09"),
+    (MODES | {"t_ready": 0.0}, "model parameter t_ready is 0"),
+    (MODES | {"ready_share": 1.0}, "model parameter ready_share is 1, it must be below 1"),
+])
+def test_model_parameters_reject_impossible_modes(modes, fault):
+    with pytest.raises(MeasureError, match=fault):
+        fitted(modes=modes)
+
+
 def test_model_parameters_need_four_points():
     with pytest.raises(MeasureError, match="3 distinct points"):
         fitted(core_points()[:3])
+
+
+def modes_files(folder, swing=0.0):
+    t = np.linspace(0, 20e-6, 2001)
+    write_columns(folder / "down.dat", {
+        "time": t, "idd": 0.3e-6 + 5e-3 * np.clip(1 - t / 1e-6, 0, None),
+        "tank": swing * np.sin(2 * np.pi * 3e5 * t)})
+    t = np.linspace(0, 12e-6, 12001)
+    timer = np.where(t < 0.5e-6, 0.0, 1.8 * (1 - np.exp(-(t - 0.5e-6) / 4e-6)))
+    write_columns(folder / "wake.dat", {
+        "time": t, "pd": np.where(t < 0.5e-6, 1.8, 0.0),
+        "ready": np.where(timer > 0.8 * 1.8, 1.8, 0.0), "timer": timer})
+
+
+def test_modes_run_of_a_known_wake(tmp_path):
+    modes_files(tmp_path)
+    modes = model.modes_run(tmp_path, 0.9)
+    assert modes["idd_pd"] == pytest.approx(0.3e-6, rel=1e-9)
+    # the timer reaches 80% of vdd after 4 us x ln 5
+    assert modes["t_ready"] == pytest.approx(4e-6 * np.log(5), abs=5e-9)
+    assert modes["ready_share"] == pytest.approx(0.8, abs=2e-3)
+
+
+def test_modes_run_with_a_swinging_tank_fails(tmp_path):
+    modes_files(tmp_path, swing=0.3)
+    with pytest.raises(ModelError, match="the tank swings 0.3 V in power-down"):
+        model.modes_run(tmp_path, 0.9)
 
 
 def test_model_card_lines():
@@ -437,20 +478,25 @@ def test_tuning_gain_fails_where_the_period_is_not_positive():
 # ESTIMATE
 
 def test_sensitivities_from_central_differences():
-    # +2% of cross-coupled tail raises the frequency 4 MHz, +10 mV on vbm raises it 0.1 MHz
+    # +2% of cross-coupled tail raises the frequency 4 MHz, +2% of buffer tail lowers it
+    # 0.16 MHz, +10 mV on vbm raises it 0.1 MHz
     frequencies = {"itail_up": 2.504e9, "itail_down": 2.496e9,
+                   "ibuf_up": 2.49984e9, "ibuf_down": 2.50016e9,
                    "vbm_up": 2.5001e9, "vbm_down": 2.4999e9}
     slopes = model.sensitivities(frequencies)
-    assert set(slopes) == {"xcp_tail", "gate_bias"}
+    assert set(slopes) == {"xcp_tail", "buffer_tail", "gate_bias"}
     assert slopes["xcp_tail"] == pytest.approx(8e6 / (2 * model.STEP), rel=1e-6)
+    assert slopes["buffer_tail"] == pytest.approx(-8e6, rel=1e-6)
     assert slopes["gate_bias"] == pytest.approx(0.2e6 / (2 * model.VBM_STEP), rel=1e-6)
 
 
 def test_sensitivities_keep_their_sign():
     frequencies = {"itail_up": 2.496e9, "itail_down": 2.504e9,
+                   "ibuf_up": 2.50016e9, "ibuf_down": 2.49984e9,
                    "vbm_up": 2.4999e9, "vbm_down": 2.5001e9}
     slopes = model.sensitivities(frequencies)
     assert slopes["xcp_tail"] == pytest.approx(-200e6, rel=1e-6)
+    assert slopes["buffer_tail"] == pytest.approx(8e6, rel=1e-6)
     assert slopes["gate_bias"] == pytest.approx(-10e6, rel=1e-6)
 
 
@@ -488,13 +534,14 @@ def test_noise_at_fails_on_a_missing_offset(tmp_path):
         model.noise_at(spectra, 1e7)
 
 
-OPERATING = {"miller_tail": 2e-3, "xcp_tail": 3.5e-3}
+OPERATING = {"miller_tail": 2e-3, "xcp_tail": 3.5e-3, "buffer_tail": 3e-3}
 NOISE = {"miller_total": 5e-11, "miller_bench": 3e-11,          # 40 pA own, 2e-8 relative
          "xcp_total": 3.5e-11, "xcp_bench": 0.0,                # 1e-8 relative
+         "buffer_total": 7.5e-10, "buffer_bench": 6e-10,        # 450 pA own, 1.5e-7 relative
          "gate_total": 5e-9, "gate_bench": 0.0,
          "gates_difference": 4e-9 * 2 ** 0.5}                   # sqrt(17) nV common
 TANK = {"loss": 2e-3, "q": 3.0, "loop_gain": 2.5}
-SLOPES = {"tune": -250e6, "xcp_tail": 200e6, "gate_bias": 10e6}
+SLOPES = {"tune": -250e6, "xcp_tail": 200e6, "buffer_tail": -8e6, "gate_bias": 10e6}
 
 
 def estimate_at(offset, noise=NOISE):
@@ -503,7 +550,7 @@ def estimate_at(offset, noise=NOISE):
 
 def test_estimate_at_one_megahertz():
     terms = estimate_at(1e6)
-    assert set(terms) == {"core", "tune", "xcp_tail", "gate_bias"}
+    assert set(terms) == {"core", "tune", "xcp_tail", "buffer_tail", "gate_bias"}
 
     # Leeson: (5 pA / (2 mS x 0.8 V))^2 (2.5 GHz / (2 x 3 x 1 MHz))^2
     assert terms["core"] == pytest.approx(10 * np.log10((3.125e-9 * 2.5e9 / 6e6) ** 2), abs=1e-9)
@@ -513,6 +560,8 @@ def test_estimate_at_one_megahertz():
     assert terms["tune"] == pytest.approx(10 * np.log10(5.0 ** 2 / 2e12), abs=1e-9)
     assert terms["tune"] == pytest.approx(-109.031, abs=1e-3)
     assert terms["xcp_tail"] == pytest.approx(10 * np.log10(2.0 ** 2 / 2e12), abs=1e-9)
+    # 8 MHz x 1.5e-7 is 1.2 Hz/rtHz
+    assert terms["buffer_tail"] == pytest.approx(10 * np.log10(1.2 ** 2 / 2e12), abs=1e-9)
     assert terms["gate_bias"] == pytest.approx(10 * np.log10(17e-18 * 1e14 / 2e12), abs=1e-9)
 
 

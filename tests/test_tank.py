@@ -292,3 +292,47 @@ def test_names_from_measure_are_public():
     shared = [name for name, value in vars(tank).items() if getattr(measure, name, None) is value]
     assert "check_trace" in shared
     assert not [name for name in shared if name.startswith("_") and not name.startswith("__")]
+
+
+# DEVICES THAT ONLY VDD LIES ACROSS
+
+RAIL_TIME = np.linspace(0.0, 1e-9, 101)
+
+
+def rail_nodes(vdd=1.98):
+    flat = np.full(RAIL_TIME.size, 0.0)
+    return {"vdd": flat + vdd, "off": flat + vdd - 0.01, "low": flat + 0.004,
+            "mid": flat + 0.02, "over": np.where(RAIL_TIME > 0.5e-9, vdd + 0.04, vdd),
+            "below": np.where(RAIL_TIME > 0.5e-9, -0.03, 0.0)}
+
+
+def test_an_off_switch_with_vdd_across_is_left_out():
+    devices = {"xswitch": ("off", "0", "low"), "xmiller": ("mid", "low", "0")}
+    counted = largest_differences(RAIL_TIME, rail_nodes(), devices)
+    assert counted["vds"] == (pytest.approx(1.98 - 0.01 - 0.004), "xswitch")
+    rails = largest_differences(RAIL_TIME, rail_nodes(), devices, supply="vdd")
+    assert rails["vds"] == (pytest.approx(0.02 - 0.0), "xmiller")
+    # the switch's gate at vss faces its drain at vdd, so its vgd is left out too
+    assert rails["vgd"] == (pytest.approx(0.02 - 0.004), "xmiller")
+
+
+@pytest.mark.parametrize("device, expected", [
+    (("over", "0", "low"), 1.98 + 0.04 - 0.004),
+    (("vdd", "0", "below"), 1.98 + 0.03),
+])
+def test_more_than_vdd_across_the_rails_still_counts(device, expected):
+    result = largest_differences(RAIL_TIME, rail_nodes(), {"xstress": device}, supply="vdd")
+    assert result["vds"] == (pytest.approx(expected), "xstress")
+
+
+def test_a_device_off_the_rails_counts_at_any_voltage():
+    nodes = rail_nodes()
+    nodes["high"] = np.full(RAIL_TIME.size, 1.9)
+    result = largest_differences(RAIL_TIME, nodes, {"xpair": ("high", "mid", "mid")}, supply="vdd")
+    assert result["vds"] == (pytest.approx(1.88), "xpair")
+
+
+def test_the_supply_net_must_have_a_waveform():
+    with pytest.raises(MeasureError, match="the supply net vdd has no waveform"):
+        largest_differences(RAIL_TIME, {"off": np.zeros(RAIL_TIME.size)},
+                            {"xswitch": ("off", "0", "0")}, supply="vdd")
