@@ -1,26 +1,31 @@
 Spalm core alone, start-up from enable at three tune currents
 .include ../spice/spalm.sp
 
-* SUPPLY AND BIAS
-* spalm_bias supplies itail, ibuf and vbm through its own output devices and
-* filters, and the bench's current sources stand in for the V2I, each with
+* SUPPLY, CONTROL AND BIAS
+* spalm_ready turns the bench's en into run, runb and the fast-settle hold,
+* and spalm_bias supplies itail, ibuf and vbm through its own output devices
+* and filters. The bench's current sources stand in for the V2I, each with
 * 1 Mohm across it. The tune currents are the V2I's at vtune 0.2, 0.7 and
 * 1.2 V at tt.
 vdd vdd 0 {vdd}
 iref vdd ibias 100u
 rref vdd ibias 1meg
-xbias vdd 0 ibias itail ibuf ifold vbm spalm_bias
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+ven ensrc 0 dc 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+ren ensrc en 1k
+xready vdd 0 pd en pdi pdb run runb settle settleb spalm_ready
+xreadyw 0 pdi pdb run runb settle settleb spalm_ready_wires
+xbias vdd 0 ibias pdi pdb settle settleb itail ibuf ifold vbm spalm_bias
 rfold ifold 0 100
 itune vdd itune dc 2.85m
 ritune vdd itune 1meg
-ven ensrc 0 dc 0 pulse(0 {vdd} 2n 100p 100p 1 2)
-ren ensrc en 1k
 
 * CORE, COILS AND THE BUFFER AS ITS LOAD, as in spalm
-xcore vdd 0 tp tn lp ln lc en vbm itail itune spalm_core
-xtank tp tn vdd spalm_coil l=9.2n q=10
-xmiller lp ln lc spalm_coil l=9n q=10
-xbuffer vdd 0 tp tn en outp outn ibuf spalm_buffer
+xcore vdd 0 tp tn lp ln lc run runb settle vbm itail itune spalm_core
+xtank tp tn vdd 0 spalm_coil l=9.2n q=10
+xmiller lp ln lc 0 spalm_coil l=9n q=10
+xbuffer vdd 0 tp tn run settle settleb outp outn ibuf spalm_buffer
 xbufferw 0 outp outn ibuf spalm_buffer_wires
 xroutes 0 tp tn lp ln spalm_routes
 rloadp outp 0 50

@@ -22,7 +22,7 @@ xreadyw 0 pdi pdb run runb settle settleb spalm_ready_wires
 xbias vdd 0 ibias pdi pdb settle settleb itail ibuf ifold vbm spalm_bias
 xv2i vdd 0 vtune pdi settle settleb ifold itune spalm_v2i
 xv2iw 0 vtune ifold spalm_v2i_wires
-xcore vdd 0 tp tn lp ln lc run vbm itail itune spalm_core
+xcore vdd 0 tp tn lp ln lc run runb settle vbm itail itune spalm_core
 xroutes 0 tp tn lp ln spalm_routes
 
 * COILS

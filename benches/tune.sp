@@ -37,7 +37,7 @@ emd mdrain 0 xdut.xcore.mt 0 1
 xmreplica mdrain mgate msource 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 exg xgate 0 xdut.xcore.xg 0 1
 exs xsource 0 xdut.xcore.mts 0 1
-exd xdrain 0 xdut.xcore.xs 0 1
+exd xdrain 0 xdut.xcore.xd 0 1
 xxreplica xdrain xgate xsource 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .control
@@ -94,7 +94,7 @@ foreach label 02 03 04 05 06 07 08 09 10 11 12
   end
 
   * LIMIT CYCLE
-  save tp tn outp outn vdd en vdd#branch xdut.xcore.gp xdut.xcore.gn xdut.xcore.dp xdut.xcore.dn xdut.xcore.ms xdut.xcore.mt xdut.xcore.mms xdut.xcore.xs xdut.xcore.xg xdut.xcore.mts xdut.xcore.dts xdut.xcore.dms xdut.itail xdut.itune xdut.xbuffer.dp xdut.xbuffer.dn xdut.xbuffer.sp xdut.xbuffer.sn xdut.xbuffer.tail xdut.xbuffer.leg xdut.ibuf
+  save tp tn outp outn vdd vdd#branch xdut.run xdut.runb xdut.settle xdut.settleb xdut.xcore.gp xdut.xcore.gn xdut.xcore.dp xdut.xcore.dn xdut.xcore.ms xdut.xcore.mt xdut.xcore.mms xdut.xcore.xs xdut.xcore.xd xdut.xcore.xg xdut.xcore.mts xdut.xcore.dts xdut.xcore.dms xdut.itail xdut.itune xdut.xbuffer.dp xdut.xbuffer.dn xdut.xbuffer.sp xdut.xbuffer.sn xdut.xbuffer.tail xdut.xbuffer.leg xdut.xbuffer.tailgate xdut.ibuf
   tran 2p 30n 0 2p
   let tank = v(tp) - v(tn)
   let out = v(outp) - v(outn)
@@ -108,7 +108,10 @@ foreach label 02 03 04 05 06 07 08 09 10 11 12
   let tp_ = v(tp)[first,last]
   let tn_ = v(tn)[first,last]
   let vdd_ = v(vdd)[first,last]
-  let en_ = v(en)[first,last]
+  let run = v(xdut.run)[first,last]
+  let runb = v(xdut.runb)[first,last]
+  let settle = v(xdut.settle)[first,last]
+  let settleb = v(xdut.settleb)[first,last]
   let gp = v(xdut.xcore.gp)[first,last]
   let gn = v(xdut.xcore.gn)[first,last]
   let dp = v(xdut.xcore.dp)[first,last]
@@ -117,6 +120,7 @@ foreach label 02 03 04 05 06 07 08 09 10 11 12
   let mt = v(xdut.xcore.mt)[first,last]
   let mms = v(xdut.xcore.mms)[first,last]
   let xs = v(xdut.xcore.xs)[first,last]
+  let xd = v(xdut.xcore.xd)[first,last]
   let xg = v(xdut.xcore.xg)[first,last]
   let mts = v(xdut.xcore.mts)[first,last]
   let dts = v(xdut.xcore.dts)[first,last]
@@ -129,10 +133,11 @@ foreach label 02 03 04 05 06 07 08 09 10 11 12
   let bsn = v(xdut.xbuffer.sn)[first,last]
   let btail = v(xdut.xbuffer.tail)[first,last]
   let bleg = v(xdut.xbuffer.leg)[first,last]
+  let btailgate = v(xdut.xbuffer.tailgate)[first,last]
   let ibuf = v(xdut.ibuf)[first,last]
   settype time window
   setscale window
-  wrdata stress_{$label}.dat tp_ tn_ vdd_ en_ gp gn dp dn ms mt mms xs xg mts dts dms itail itune bdp bdn bsp bsn btail bleg ibuf
+  wrdata stress_{$label}.dat tp_ tn_ vdd_ run runb settle settleb gp gn dp dn ms mt mms xs xd xg mts dts dms itail itune bdp bdn bsp bsn btail bleg btailgate ibuf
   destroy all
 end
 
@@ -161,7 +166,7 @@ alter @vpd[pulse] = [ 0 $&supply 80n 100p 100p 120n 1 ]
 alter @ikick2[pulse] = [ 0 10u 40n 10p 10p 0.5n 1 ]
 alter ioffset dc = 1u
 option reltol=1e-4 trtol=1
-save tp tn vdd en xdut.xready.ready xdut.xcore.gp xdut.xcore.gn xdut.xcore.dp xdut.xcore.dn xdut.xcore.ms xdut.xcore.mt xdut.xcore.mms xdut.xcore.xs xdut.xcore.xg xdut.xcore.mts xdut.xcore.dts xdut.xcore.dms xdut.itail xdut.itune xdut.xbuffer.dp xdut.xbuffer.dn xdut.xbuffer.sp xdut.xbuffer.sn xdut.xbuffer.tail xdut.xbuffer.leg xdut.ibuf
+save tp tn vdd xdut.xready.ready xdut.run xdut.runb xdut.settle xdut.settleb xdut.xcore.gp xdut.xcore.gn xdut.xcore.dp xdut.xcore.dn xdut.xcore.ms xdut.xcore.mt xdut.xcore.mms xdut.xcore.xs xdut.xcore.xd xdut.xcore.xg xdut.xcore.mts xdut.xcore.dts xdut.xcore.dms xdut.itail xdut.itune xdut.xbuffer.dp xdut.xbuffer.dn xdut.xbuffer.sp xdut.xbuffer.sn xdut.xbuffer.tail xdut.xbuffer.leg xdut.xbuffer.tailgate xdut.ibuf
 let half = supply / 2
 stop when time > 300n
 tran 10p 15u 0 1n
@@ -175,7 +180,10 @@ resume
 let tp_ = v(tp)
 let tn_ = v(tn)
 let vdd_ = v(vdd)
-let en_ = v(en)
+let run = v(xdut.run)
+let runb = v(xdut.runb)
+let settle = v(xdut.settle)
+let settleb = v(xdut.settleb)
 let gp = v(xdut.xcore.gp)
 let gn = v(xdut.xcore.gn)
 let dp = v(xdut.xcore.dp)
@@ -184,6 +192,7 @@ let ms = v(xdut.xcore.ms)
 let mt = v(xdut.xcore.mt)
 let mms = v(xdut.xcore.mms)
 let xs = v(xdut.xcore.xs)
+let xd = v(xdut.xcore.xd)
 let xg = v(xdut.xcore.xg)
 let mts = v(xdut.xcore.mts)
 let dts = v(xdut.xcore.dts)
@@ -196,11 +205,12 @@ let bsp = v(xdut.xbuffer.sp)
 let bsn = v(xdut.xbuffer.sn)
 let btail = v(xdut.xbuffer.tail)
 let bleg = v(xdut.xbuffer.leg)
+let btailgate = v(xdut.xbuffer.tailgate)
 let ibuf = v(xdut.ibuf)
 let window = time
 settype time window
 setscale window
-wrdata stress_edges.dat tp_ tn_ vdd_ en_ gp gn dp dn ms mt mms xs xg mts dts dms itail itune bdp bdn bsp bsn btail bleg ibuf
+wrdata stress_edges.dat tp_ tn_ vdd_ run runb settle settleb gp gn dp dn ms mt mms xs xd xg mts dts dms itail itune bdp bdn bsp bsn btail bleg btailgate ibuf
 .endc
 
 .end

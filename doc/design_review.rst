@@ -226,3 +226,144 @@ Review of the first landing
        saturated while en is low.
      - Covered now: the model bench's xcp_tail term, with its own measured
        sensitivity.
+
+Review of the built IP
+----------------------
+
+The IP that met every binding row on the extracted core was read as at a
+design review, with short runs beside CI. Its seven cases are what an
+integrator meets next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - After power-up the tune path was dead for about 0.7 ms and the
+       frequency took about 2.8 ms to settle, because the ifold gate filter
+       (6 Mohm into about 98 pF) started from vdd and slewed through its
+       resistor.
+     - a PLL locks onto a drifting VCO
+     - A switch across every filter resistor of 100 kohm or more, closed
+       while the oscillation is not running and for a hold after it
+       starts, an ifold gate pulled toward its operating point while the
+       switches are closed, and an internal ready that rises a fixed delay
+       after pd falls or the supply comes up.
+     - The wake bench's rows wake, wake_frequency, powerup and
+       powerup_frequency at every corner.
+   * - BR-2
+     - The fast_hot band top had 2.8% of margin, which a real coil's
+       capacitance or a reference 20% high used up.
+     - a real coil misses a binding row
+     - A coil model that carries a drawn coil's capacitance, the margins
+       bench, and the tune path and tank coil chosen for it (MR-2).
+     - The margins bench's rows real_band_low and real_band_high at every
+       corner with the reference at 90 and 110 uA, and the stretch rows at
+       80 and 120 uA.
+   * - BR-3
+     - The buffer's swing followed the reference and had no margin for a
+       pad: 91.5 mV at slow_cold with 80 uA.
+     - a binding row fails in real use
+     - A 33x tail and 263 ohm loads, so more of the signal current reaches
+       the load.
+     - The margins bench's row real_buffer_swing at every corner, and the
+       buffer bench's cases at 80, 90 and 100 uA with and without the pad.
+   * - BR-4
+     - The tuning gain stepped by about 10% near 5 kHz at the band top,
+       because the fold-node bias followed vtune through a 1.9 Mohm filter.
+     - a pole-zero doublet in the PLL's loop
+     - The follower unfiltered with a level shift fast enough to stay flat
+       to 2 MHz, only the floor path filtered, and capacitive degeneration
+       that cancels the Miller mirror's delay at the band top.
+     - The flatness bench's row tune_flatness at every corner.
+   * - BR-5
+     - The phase-noise estimate left out the buffer tail, whose mirror gate
+       had no filter.
+     - the estimate's coverage was not true
+     - A 500 kohm, 18 pF filter on the buffer's tail gate with its own
+       fast-settle switch, and the buffer tail as a term of the estimate
+       with its own measured sensitivity.
+     - The model bench's pn_buffer_tail terms and k_buffer_tail_mhz.
+   * - BR-6
+     - en low was no power-down: the IP drew 7.4 mA.
+     - no power state below 7 mA
+     - A pin pd that turns every current off, the native V2I path and the
+       replica included, with every mirror gate and vbm at its off rail.
+     - The modes bench's rows pd_current_tt and pd_current, and the planted
+       fault that wires the V2I's power-down switch to vss, which
+       pd_current catches.
+   * - BR-7
+     - After en rose, the frequency sat 5.6 MHz (tt) to 8.8 MHz
+       (slow_cold) low and recovered over about 90 us, because the pair's
+       common source stepped by about 1 V at release and kicked the
+       filtered tail gate through the tail's drain-gate capacitance.
+     - a slow frequency tail after every enable
+     - The kick is removed at its source. The tail runs on while en is
+       low, parked on a device from vdd whose drop matches the running
+       pair's, and a switch between the pair and the tail closes at
+       release, so the tail's drain does not move.
+     - The wake bench's rows enable_step and hold at every corner.
+
+Review of the plan after the brief
+----------------------------------
+
+One reader checked the plan for the power-down, settling and real-use
+work by hand before it started. Its five cases changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR-1
+     - A hold started only by en rising left the switches open when pd fell
+       with en already high, so BR-1 came back in that order of edges.
+     - brings BR-1 back
+     - The oscillation runs on en and an internal ready, and the hold
+       starts whenever the oscillation starts and re-arms at once when en
+       falls or pd rises.
+     - The wake bench: pd falling with en high (wake row), en rising 1 us
+       into a wake, and a 20 ns en-low pulse while running, the last two
+       stated in the datasheet.
+   * - MR-2
+     - A smaller tank coil alone could not hold the real-use band and the
+       locked rows together, because the band top rested on ifold less the
+       native's current.
+     - no single coil holds both
+     - See BR-2.
+     - The margins bench's rows, the tune bench at every corner and the
+       crossings.
+   * - MR-3
+     - A hold of 100 to 500 ns could not clear BR-7's kick through the
+       diode by the measured window, and a switch that never opened would
+       have passed.
+     - the enable-step row misleads
+     - The kick is removed at its source (BR-7). The row takes the largest
+       50 ns window error from 200 ns after en until 200 ns after the
+       switches open, and the hold is printed and bounded.
+     - The wake bench's enable_step and hold rows, and a pytest case whose
+       switches never open and fails.
+   * - MR-4
+     - 2% flatness to 10 MHz was out of reach with the follower's own pole.
+     - the row could not be met as written
+     - Flatness judged from 100 Hz to 2 MHz as the complex difference,
+       with the -3 dB point printed.
+     - The flatness bench at every corner.
+   * - MR-5
+     - Readiness judged as a node reaching a share of its value could pass
+       a broken design.
+     - a figure that cannot fail
+     - Readiness judged as a settled start: the oscillation after ready
+       within 500 ppm of the en-high reference 200 to 250 ns after it
+       starts, and each filtered gate's distance from its operating point
+       stated.
+     - The wake bench's wake_frequency and powerup_frequency rows.

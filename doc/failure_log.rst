@@ -223,6 +223,125 @@ Fold devices in triode at low supply and hot
   its degeneration halved (0.16 V at tt), which gives at least 43 mV at
   every corner and crossing for 16.7 pA/rtHz at itune (tt) against 13.1.
 
+Power-down and fast settling
+----------------------------
+
+Ready and hold timers too slow at slow_cold
+  The first spalm_ready had 2.5 Mohm and 1.8 pF in the ready timer and
+  500 kohm and 0.45 pF in the hold. In a scratch deck of the block alone with
+  estimated loads, ready came 9.8 us after pd fell at slow_cold, within
+  0.2 us of the wake row, and the hold lasted 610 ns there, past the 500 ns
+  row. Fix: 2 Mohm and 250 kohm, which give 5.3 to 7.9 us and 184 to 317 ns
+  over the CI corners, while ready still waits until 11.6 us (fast_hot) to
+  14.5 us (slow_cold) after a 10 us supply ramp begins.
+
+Wake frequency from the truncation-controlled step
+  The wake runs need long steps while the tank is quiet and short ones
+  while it swings, so they cannot use the fixed 2 ps step of the tune
+  bench. With ngspice's default truncation control the steps grew to about
+  32 ps and the frequency came out 13,500 ppm below a 2 ps run (tt, a 40 ns
+  scratch run); reltol=1e-4 alone left 1,700 ppm. Fix: every run of the wake
+  bench uses reltol=1e-4 and trtol=1, which keeps the steps near 5 ps.
+  Runs that share those settings agree within 1 ppm, though all sit about
+  356 ppm below a 2 ps run, so every figure of the bench is taken against a
+  reference made the same way.
+
+Reference run enabled from its operating point
+  The first wake bench took its en-high reference from a run enabled from
+  its operating point and kicked, with the fast-settle switches open. The
+  start of the oscillation moves the cross-coupled tail's drain and the
+  Miller nodes, which kick the filtered gates, and with the switches open
+  they keep that for tens of microseconds: the reference sat 386 ppm below
+  the same IP 120 ns after an enable from standby, while the switches still
+  held every filtered gate on its diode (tt, extracted core). Fix: the
+  reference is that stretch of the enable-step run, which is where the
+  gates settle after any time, since they carry no DC current.
+
+ifold gate still far off 2 us after power-down
+  With the 6 Mohm filter bypassed, the ifold gate (about 98 pF) was still
+  pulled down only by the 8 uA of the level shift, so 2 us after pd fell
+  ifold was 24% off at tt and 94% off at slow_cold. A first pull-down keyed
+  on the replica's drain had too little drive at slow_cold. Fix: a detector
+  copies the level-shift current, which stops while the gate sits above its
+  operating point, and an inverter turns on a 150 uA pull-down while settle
+  is high and pd low.
+
+Power-down leakage at fast_hot
+  The replica's power-down switch, an lvt device at L = 0.35 um, leaked
+  1.7 uA at fast_hot, because the gate pull-up lifted its source almost to
+  vdd; pulling the detector's output low in power-down then added 1.34 uA.
+  Fix: L = 1 um, and a pull-up that holds the detector high instead. Both
+  blocks then draw 0.55 uA at fast_hot with pd high.
+
+Charge injection when settle falls
+  An lvt pfet switch across the 500 kohm filter moved itail by up to 0.26%
+  when it opened, into about 10 pF of gate. Fix: the filter capacitor grown
+  to 20 pF, short regular switches and half-size dummies that take up the
+  switch charge. An nfet pull-down on the ifold gate leaked 9 pA at
+  fast_hot, which would have drifted itune by 0.05% after the switches
+  open; balanced nfet and pfet switch widths bring the drift to 0.002%.
+
+itune 0.48% off after the supply ramp
+  At 10.5 us after a 10 us ramp of vdd and the reference, itune was still
+  0.48% off at tt. The replica loop settles in about 0.2 us behind xprep's
+  1 kohm degeneration, and the ifold gate's switch was 2.2 kohm. Fix: a
+  wider switch there, a 4 um switch on vbm and the ifold gate capacitor cut
+  from 27 to 19 pF, which leave 0.031%.
+
+Replica switch in triode at slow_cold
+  The replica's power-down switch as a pfet_01v8 at L = 0.25 um has a
+  threshold of 1.07 to 1.14 V at slow_cold and dropped 0.88 V there, so the
+  replica carried 77 uA instead of 136 uA and itune reached zero at vtune
+  1.1 and 1.2 V. Fix: an lvt device.
+
+Series switch of the cross-coupled tail
+  The switch between the pair's common source and the tail, as a plain
+  nfet of 200/0.15 um, dropped 162 to 240 mV at 3.5 mA and still 91 to
+  148 mV at 800 um: its source sits at 0.75 to 1.2 V, where body effect
+  leaves little gate drive. An lvt device at 0.15 um tracked best, but the
+  kit's KLayout deck needs an lvt gate of 0.35 um or longer. Fix: lvt
+  600/0.35 um (43 to 103 mV) with the parking device at lvt 300/0.35 um,
+  whose drop follows the running pair within 25 mV over the corners.
+
+Fast-settle switch of the cross-coupled tail gate
+  A 2/0.15 um nfet across the 2 Mohm filter was 218 kohm at tt and off at
+  slow_cold, and lvt was off there too, because xg at 1.14 V leaves 0.48 V
+  of gate drive against a raised threshold. Fix: a native nfet_03v3_nvt,
+  1.4 to 1.7 kohm at every corner with settle alone on its gate.
+
+Band lower after the series switch
+  With the switch between the pair and the tail, the band moved down by
+  0.47% at the bottom and 0.26% at the top at tt (extracted core), and the
+  fast_hot top by 0.2%, because the switch's resistance isolates the pair's
+  common source from the tail drain's capacitance. Every band row stays
+  met; the tank coil is chosen with the real-use rows below.
+
+Buffer bench with pure antiphase sines
+  The buffer bench drove the buffer with antiphase sines and no common-mode
+  ripple, and read 122.8 mV at slow_cold against the whole IP's 111.5 mV.
+  The tank carries a ripple at twice the frequency, about 0.3 of the swing
+  a side. Fix: the bench adds that ripple and takes its cases from whole-IP
+  tune runs; a replay of the IP's own tank waveform through the buffer gave
+  111.6 mV against the IP's 110.7.
+
+Buffer swing with a 90 uA reference and a pad
+  A 30x tail with 10 um long loads reached only about 104 mV in the whole IP at
+  slow_cold with 90 uA and the pad, and wider pairs or less degeneration
+  added input capacitance for under 1% more swing. Fix: a 33x tail and
+  263 ohm loads, so more of the signal current reaches the 50 ohm load, for
+  110.7 mV there and 0.54 mW more at tt.
+
+Tuning gain not flat with only the filter removed
+  With the fold-node follower's filter removed and nothing else, the tuning
+  gain's error to 2 MHz was 2.35 to 6.2% (worst at slow_cold, vtune
+  1.2 V): the bench's 1 kohm into the 0.9 pF tune input, the core's Miller
+  mirror (about 2.7 ns at slow_cold and 1.2 V), the level shift, and
+  xpfold's gate-drain capacitance into the 6 Mohm filter. Fix: a 100 uA
+  level shift, a common-gate device of half the width, and 11.6 pF of
+  capacitive degeneration whose lead cancels the Miller mirror's delay; a
+  first 13.5 pF, tuned with an ideal capacitor, gave 2.14% with the kit's
+  MIM at its high corner, so it became 11.6 pF.
+
 Behavioural model
 -----------------
 

@@ -10,7 +10,9 @@ import klayout.db as db
 MOS = {
     "xm1": dict(w=120, l=0.15, finger=5),
     "xm2": dict(w=120, l=0.15, finger=5),
-    "xbypass": dict(w=60, l=0.15, finger=10, pmos=True),
+    "xsw": dict(w=600, l=0.35, finger=10, lvt=True),
+    "xpark": dict(w=300, l=0.35, finger=10, lvt=True),
+    "xsettle": dict(w=2, l=0.5, finger=2, native=True),
     "xdt": dict(w=32, l=2, finger=16),
     "xmt": dict(w=1120, l=2, finger=16),
     "xctf": dict(w=300, l=10, finger=20),
@@ -46,9 +48,11 @@ RES = {  # w and l of one straight unit, and how many units
 TERMINALS = {
     "xm1": ("tp", "tn", "xs"),
     "xm2": ("tn", "tp", "xs"),
-    "xbypass": ("xs", "en", "vdd"),
+    "xsw": ("xs", "en", "xd"),
+    "xpark": ("vdd", "enb", "xd"),
+    "xsettle": ("itail", "settle", "xg"),
     "xdt": ("itail", "itail", "dts"),
-    "xmt": ("xs", "xg", "mts"),
+    "xmt": ("xd", "xg", "mts"),
     "xctf": ("vss", "xg", "vss"),
     "xm3": ("dp", "gp", "ms"),
     "xm4": ("dn", "gn", "ms"),
@@ -60,7 +64,8 @@ TERMINALS = {
 # LAYERS (GDS layer, datatype)
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "nwell": (64, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvi": (75, 20), "native": (81, 60), "rpm": (86, 20),
+    "polyres": (66, 13),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44),
@@ -89,7 +94,7 @@ ISLAND_GAP = 0.5        # between diffusions of one row
 RING = 0.41             # tap ring width
 RING_GAP = 0.45         # from the last poly or diffusion to the ring
 RES_RING_GAP = 0.6      # from a resistor's rpm to the ring
-WELL = 0.18             # nwell beyond an ntap ring
+HVI_GAP = 0.18          # from the thick-oxide marker to the ring
 BUS_GAP = 0.3
 MIM_TAB = 1.6           # met4 landing on a MIM's bottom plate
 HEAD = 2.08             # poly beyond a resistor body at each end, room for the contacts
@@ -224,8 +229,8 @@ def row_size(islands, two_gates, dummies=True):
 
 
 def mos_row(draw, x0, y0, islands, buses, top_gate=None, dummies=True):
-    """A row of nfet_01v8 (_lvt) or pfet_01v8 fingers of one w and l in a tap ring, with the lower left
-    corner of its diffusion at (x0, y0).
+    """A row of nfet_01v8, nfet_01v8_lvt or nfet_03v3_nvt fingers of one w and l in a tap ring, with the
+    lower left corner of its diffusion at (x0, y0).
 
     islands holds, for each diffusion of the row, its fingers' devices and optionally the strip roles
     from strips_for. Dummies close the row at both ends. One gate net (top_gate, else the first
@@ -235,11 +240,10 @@ def mos_row(draw, x0, y0, islands, buses, top_gate=None, dummies=True):
     islands = [island if isinstance(island, tuple) else (island, strips_for(island)) for island in islands]
     devices = list(dict.fromkeys(device for fingers, _ in islands for device in fingers))
     first = MOS[devices[0]]
-    w, l, lvt, pmos = first["finger"], first["l"], first.get("lvt", False), first.get("pmos", False)
-    if any((MOS[d]["finger"], MOS[d]["l"], MOS[d].get("lvt", False), MOS[d].get("pmos", False))
-           != (w, l, lvt, pmos) for d in devices):
+    w, l, lvt, native = first["finger"], first["l"], first.get("lvt", False), first.get("native", False)
+    if any((MOS[d]["finger"], MOS[d]["l"], MOS[d].get("lvt", False), MOS[d].get("native", False))
+           != (w, l, lvt, native) for d in devices):
         raise ValueError("a row holds fingers of one w, l, type and threshold")
-    ring_net = "vdd" if pmos else "vss"
     gates = list(dict.fromkeys(TERMINALS[d][1] for d in devices))
     top_gate = top_gate or gates[0]
     others = [gate for gate in gates if gate != top_gate]
@@ -280,8 +284,8 @@ def mos_row(draw, x0, y0, islands, buses, top_gate=None, dummies=True):
     # diffusion and implants
     for left, right in diffusions:
         draw.box("diff", left, y0, right, y0 + w)
-    draw.box("psdm" if pmos else "nsdm", x0 - 0.125, y0 - 0.125, right_edge + 0.125, y0 + w + 0.125)
-    if lvt:
+    draw.box("nsdm", x0 - 0.125, y0 - 0.125, right_edge + 0.125, y0 + w + 0.125)
+    if lvt or native:
         draw.box("lvtn", x0 - 0.18, y0 - 0.18, right_edge + 0.18, y0 + w + 0.18)
 
     # source and drain strips
@@ -292,7 +296,7 @@ def mos_row(draw, x0, y0, islands, buses, top_gate=None, dummies=True):
         low, high = y0 - 0.08, y0 + w + 0.08
         if outer:
             high = bar_low + BAR
-        if net == ring_net and bottom_gate is None:
+        if net == "vss" and bottom_gate is None:
             low = y0 - ENDCAP - RING_GAP - RING / 2
         shapes["strip"].append((net, draw.box("met1", centre - 0.13, low, centre + 0.13, high)))
 
@@ -336,9 +340,11 @@ def mos_row(draw, x0, y0, islands, buses, top_gate=None, dummies=True):
     inner = [x0 - RING_GAP, y0 - ENDCAP - RING_GAP, right_edge + RING_GAP, bar_low + BAR + RING_GAP]
     if bottom_gate:
         inner[1] = bar_bottom - RING_GAP
-    outer = ring(draw, *inner, well=pmos)
+    outer = ring(draw, *inner)
+    if native:
+        for layer in ("hvi", "native"):
+            draw.box(layer, inner[0] + HVI_GAP, inner[1] + HVI_GAP, inner[2] - HVI_GAP, inner[3] - HVI_GAP)
     shapes["ring"] = outer
-    shapes["net"] = ring_net
 
     # buses, and the gate bars' met2 across the ring
     for gate, (left, low, right, high) in shapes["bar"].items():
@@ -355,28 +361,24 @@ def mos_row(draw, x0, y0, islands, buses, top_gate=None, dummies=True):
         for strip_net, strip in shapes["strip"]:
             if strip_net == net:
                 draw.cuts("via1", strip.left + 0.055, low + 0.085, strip.right - 0.055, high - 0.085)
-    missing = {net for _, net, _ in strips} - set(buses) - ({ring_net} if bottom_gate is None else set())
+    missing = {net for _, net, _ in strips} - set(buses) - ({"vss"} if bottom_gate is None else set())
     if missing:
         raise ValueError(f"nets with no bus: {sorted(missing)}")
     return shapes
 
 
-def ring(draw, x0, y0, x1, y1, well=False):
-    """A tap ring around the box, with li and met1 on it: p+ in the substrate, or n+ in an nwell that
-    covers the box. Returns its outer box."""
+def ring(draw, x0, y0, x1, y1):
+    """A p+ tap ring around the box, with li and met1 on it. Returns its outer box."""
     a, b, c, d = x0 - RING, y0 - RING, x1 + RING, y1 + RING
     sides = [(a, b, c, y0), (a, y1, c, d), (a, y0, x0, y1), (x1, y0, c, y1)]
     for side in sides:
         draw.box("tap", *side)
         draw.box("li", *side)
         draw.box("met1", *side)
-    implant = "nsdm" if well else "psdm"
-    draw.box(implant, a - 0.125, b - 0.125, c + 0.125, y0 + 0.125)
-    draw.box(implant, a - 0.125, y1 - 0.125, c + 0.125, d + 0.125)
-    draw.box(implant, a - 0.125, y0 + 0.125, x0 + 0.125, y1 - 0.125)
-    draw.box(implant, x1 - 0.125, y0 + 0.125, c + 0.125, y1 - 0.125)
-    if well:
-        draw.box("nwell", a - WELL, b - WELL, c + WELL, d + WELL)
+    draw.box("psdm", a - 0.125, b - 0.125, c + 0.125, y0 + 0.125)
+    draw.box("psdm", a - 0.125, y1 - 0.125, c + 0.125, d + 0.125)
+    draw.box("psdm", a - 0.125, y0 + 0.125, x0 + 0.125, y1 - 0.125)
+    draw.box("psdm", x1 - 0.125, y0 + 0.125, c + 0.125, y1 - 0.125)
     for x_low, y_low, x_high, y_high in sides[:2]:
         draw.cuts("licon", x_low + 0.12, y_low + 0.12, x_high - 0.12, y_high - 0.12)
         draw.cuts("mcon", x_low + 0.06, y_low + 0.06, x_high - 0.06, y_high - 0.06)
@@ -473,14 +475,14 @@ def resistor_block(draw, x0, top, units, gap, vss_heads):
 # distances are mirrored onto the n side.
 TOP_MARGIN = 1.0        # above the first block
 ROW_GAP = 1.0           # between the rings of stacked blocks
-WELL_CLEAR = 1.5        # from an nwell row's ring to a vss bridge beside it
 BAND = 3.0              # height of tp and tn on met5 along the top edge
 STRAP = 1.0             # width of a met3 strap
 STRAPS = {  # |x| of the strap pairs that join a net's buses down the centre stack
-    "xs": [2.0], "ms": [4.5], "mt": [8.0],
+    "xs": [2.0], "xd": [6.0], "ms": [4.5], "mt": [8.0],
     "mms": [14.0, 20.0], "dms": [10.5], "mts": [14.0, 20.0], "dts": [10.5],
 }
 EN_STRAP = 11.0         # x of the en strap
+ENB_STRAP = 13.0        # x of the enb strap
 DRAIN_RISER = 15.0      # |x| of the met3 riser from the Miller drain bus
 CC_INNER = 18.0         # |x| of the inner edge of Cc
 MIM_GAP = 3.4           # between the capm of Cc and of Cf
@@ -489,10 +491,11 @@ RUN_BELOW_MIM = 1.4     # from the bottom plates to the Miller drain run on met3
 RL_GAP = 1.3            # between the two load resistors of a side
 RB_INNER = 16.0         # |x| of the inner end of the bias resistor's poly
 PIN_RISER = 58.0        # |x| of the lp and ln risers to the top edge
-CHANNEL = 6.0           # height of the channel for vbm, en and itune on met4
+CHANNEL = 6.0           # height of the channel for vbm, en, enb and itune on met4
 RES_GAP = 1.3           # between wide resistor units
 FILTER_GAP = 0.5        # between the gate filter's units
 FILTER_SPACE = 2.0      # between the gate filter resistor and its capacitor
+SETTLE_GAP = 1.0        # between the tail rows and the fast-settle switch beside them
 
 
 def place_row(draw, top, islands, buses, top_gate=None, x_centre=0.0, dummies=True):
@@ -514,15 +517,9 @@ def strap(draw, x0, x1, targets, low=None, high=None):
         draw.via("via2", x0, box[1], x1, box[3])
 
 
-def bridge(draw, upper, lower, avoid=()):
-    """met1 joining two rings stacked one above the other, over the width they share but the x ranges
-    in avoid."""
-    pieces = [(max(upper[0], lower[0]), min(upper[2], lower[2]))]
-    for left, right in avoid:
-        pieces = [part for start, end in pieces
-                  for part in ((start, min(end, left)), (max(start, right), end)) if part[1] - part[0] > 1.0]
-    for left, right in pieces:
-        draw.box("met1", left, lower[3] - RING, right, upper[1] + RING)
+def bridge(draw, upper, lower):
+    """met1 joining two rings stacked one above the other, over the width they share."""
+    draw.box("met1", max(upper[0], lower[0]), lower[3] - RING, min(upper[2], lower[2]), upper[1] + RING)
 
 
 def span(sign, a, b):
@@ -573,15 +570,14 @@ class Stack:
     def __init__(self, draw, top):
         self.draw, self.top, self.blocks, self.nets = draw, top, [], {}
 
-    def add(self, shapes, net="vss"):
-        self.blocks.append((shapes["ring"], net))
+    def add(self, shapes):
+        self.blocks.append(shapes["ring"])
         self.top = shapes["ring"][1] - ROW_GAP
         self.lines(shapes.get("bus", {}))
         return shapes
 
     def row(self, islands, buses, top_gate=None):
-        shapes = place_row(self.draw, self.top, islands, buses, top_gate)
-        return self.add(shapes, shapes["net"])
+        return self.add(place_row(self.draw, self.top, islands, buses, top_gate))
 
     def resistors(self, units, gap, grounded=()):
         width, _ = resistor_block_size(units, gap)
@@ -593,14 +589,8 @@ class Stack:
             self.nets.setdefault(name, []).append(box)
 
     def bridges(self):
-        previous, between = None, []
-        for ring_box, net in self.blocks:
-            if net != "vss":
-                between.append((ring_box[0] - WELL_CLEAR, ring_box[2] + WELL_CLEAR))
-                continue
-            if previous:
-                bridge(self.draw, previous, ring_box, between)
-            previous, between = ring_box, []
+        for upper, lower in zip(self.blocks, self.blocks[1:]):
+            bridge(self.draw, upper, lower)
 
 
 def build_core(draw):
@@ -625,22 +615,25 @@ def build_core(draw):
     rows = {}
     rows["xcp"] = stack.row([pair_fingers("xm1", "xm2")], ["tn", "xs", "tp"], "tn")
     rows["miller"] = stack.row([pair_fingers("xm3", "xm4")], ["dp", "ms", "dn"], "gp")
-    rows["bypass"] = stack.row([["xbypass"] * finger_count("xbypass")], ["xs"])
     rows["switch"] = stack.row([["xsm"] * finger_count("xsm")], ["ms", "mt"])
-    narrow_bottom = stack.blocks[-1][0][1]
-
-    # vdd from the centre tap's resistors down to the bypass device's ring
-    ring_box = rows["bypass"]["ring"]
-    draw.stack("met1", "met3", -STRAP / 2, ring_box[3] - RING, STRAP / 2, ring_box[3])
-    strap(draw, -STRAP / 2, STRAP / 2, [(-STRAP / 2, vdd_line[1], STRAP / 2, vdd_line[3])], low=ring_box[3] - RING)
 
     # SIDES
     sides = {sign: draw_side(draw, sign, rows) for sign in (-1, 1)}
     side_bottom = min(bottom for bottom, _ in sides.values())
 
+    # TAIL SWITCH AND PARK DEVICE
+    # The row is wider than the gap between the two sides, so it starts below them.
+    stack.top = min(stack.top, side_bottom - ROW_GAP)
+    park = finger_count("xpark") // 2
+    rows["park"] = stack.row([["xpark"] * park + ["xsw"] * finger_count("xsw") + ["xpark"] * park],
+                             ["xs", "xd", "vdd"], "en")
+    vdd_target = (-STRAP / 2, vdd_line[1], STRAP / 2, vdd_line[3])
+    strap(draw, -STRAP / 2, STRAP / 2, [vdd_target, rows["park"]["bus"]["vdd"]])
+
     # CHANNEL
-    channel_top = min(narrow_bottom, side_bottom) - 1.0
-    tracks = {"vbm": channel_top - 1.0, "en": channel_top - 3.0, "itune": channel_top - 3.0}
+    channel_top = min(stack.blocks[-1][1], side_bottom) - 1.0
+    tracks = {"vbm": channel_top - 1.0, "en": channel_top - 3.0, "itune": channel_top - 3.0,
+              "enb": channel_top - 5.0}
     stack.top = channel_top - CHANNEL
 
     # MILLER TAIL
@@ -653,7 +646,7 @@ def build_core(draw):
     stack.lines(block["line"])
 
     # CROSS-COUPLED TAIL
-    tail = [stack.row(islands, ["xs", "mts", "dts", "itail"], "xg")
+    tail = [stack.row(islands, ["xd", "mts", "dts", "itail"], "xg")
             for islands in mirror_islands("xmt", "xdt", ROWS["tail"])]
     units = degeneration_units("rmt", "rdt")
     chain = [index for index, unit in enumerate(units) if unit == "rdt"]
@@ -683,7 +676,7 @@ def build_core(draw):
         top = cap_rows[-1]["ring"][1] - ROW_GAP
     for upper, lower in zip(cap_rows, cap_rows[1:]):
         bridge(draw, upper["ring"], lower["ring"])
-    last_ring = stack.blocks[-1][0]
+    last_ring = stack.blocks[-1]
     bridge(draw, last_ring, filter_ring)
     bridge(draw, last_ring, cap_rows[0]["ring"])
     stack.bridges()
@@ -697,18 +690,19 @@ def build_core(draw):
             strap(draw, x - STRAP / 2, x + STRAP / 2, targets)
         draw.label("met2", net, *box_centre(targets[0]))
 
-    # en from both gates to the right edge
+    # en from both rows' gates, and enb from xpark's, to the right edge
     edge = PIN_RISER + STRAP / 2
     bars = []
-    for name in ("bypass", "switch"):
+    for name in ("switch", "park"):
         bar = rows[name]["bar"]["en"]
-        draw.box("met2", bar[2], bar[1], EN_STRAP + STRAP / 2, bar[3])
+        draw.box("met2", bar[0], bar[1], max(bar[2], EN_STRAP + STRAP / 2), bar[3])
         bars.append((EN_STRAP - STRAP / 2, bar[1], EN_STRAP + STRAP / 2, bar[3]))
-    y = tracks["en"]
-    strap(draw, EN_STRAP - STRAP / 2, EN_STRAP + STRAP / 2, bars, low=y - STRAP / 2)
-    draw.via("via3", EN_STRAP - STRAP / 2, y - STRAP / 2, EN_STRAP + STRAP / 2, y + STRAP / 2)
-    draw.box("met4", EN_STRAP - STRAP / 2, y - STRAP / 2, edge, y + STRAP / 2)
-    draw.label("met4", "en", edge - 0.5, y)
+    for net, x, targets in (("en", EN_STRAP, bars), ("enb", ENB_STRAP, [rows["park"]["bar"]["enb"]])):
+        y = tracks[net]
+        strap(draw, x - STRAP / 2, x + STRAP / 2, targets, low=y - STRAP / 2)
+        draw.via("via3", x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2)
+        draw.box("met4", x - STRAP / 2, y - STRAP / 2, edge, y + STRAP / 2)
+        draw.label("met4", net, edge - 0.5, y)
 
     # itune from the Miller tail to the left edge
     x = miller_tail[0]["ring"][0]
@@ -750,6 +744,26 @@ def build_core(draw):
         cap_bars.append((x, bar[1], x + STRAP, bar[3]))
     strap(draw, x, x + STRAP, [row["bar"]["xg"] for row in tail] + cap_bars + [(x, y, x + STRAP, y + STRAP)])
     draw.label("met2", "xg", *box_centre(tail[0]["bar"]["xg"]))
+
+    # fast-settle switch beside the lower tail row, on the tail's own gate bars
+    lower = tail[-1]
+    islands = [["xsettle"]]
+    _, width, above, below = row_size(islands, False, dummies=False)
+    xg_bar, itail_bar = lower["bar"]["xg"], lower["bar"]["itail"]
+    right = lower["ring"][0] - SETTLE_GAP
+    top = snap((xg_bar[1] + itail_bar[3] + above + below) / 2)
+    settle = place_row(draw, top, islands, ["xg", "itail"], x_centre=right - width / 2, dummies=False)
+    ring_box = settle["ring"]
+    for net, bar, x0 in (("xg", xg_bar, ring_box[0] + 0.1), ("itail", itail_bar, ring_box[2] - 0.1 - STRAP)):
+        reach = (ring_box[0], bar[1], lower["ring"][0], bar[3])
+        draw.box("met2", *reach)
+        strap(draw, x0, x0 + STRAP, [reach, settle["bus"][net]])
+    draw.box("met1", ring_box[2] - RING, ring_box[1], lower["ring"][0] + RING, ring_box[3])
+    bar = settle["bar"]["settle"]
+    draw.box("met2", -edge, bar[1], bar[0], bar[3])
+    middle = (bar[1] + bar[3]) / 2
+    draw.stack("met2", "met4", -edge, middle - 0.5, -edge + 1.0, middle + 0.5)
+    draw.label("met4", "settle", -edge + 0.5, middle)
 
     # vbm from both bias resistors to the left edge
     y = tracks["vbm"]

@@ -16,12 +16,16 @@ from spalm.waveform import WaveformError, read_text, read_waveform, window
 
 TEMPLATE = Path(__file__).with_name("datasheet_template.md")
 LOGS = {"tune": "post.log", "startup": "post.log", "v2i": "post.log", "core": "post.log",
-        "buffer": "run.log", "model": "command.log"}
+        "buffer": "run.log", "model": "command.log", "modes": "post.log", "wake": "post.log",
+        "margins": "post.log", "flatness": "run.log"}
 TYPICAL = "tt"
 VTUNE = tuple(round(0.1 * step, 1) for step in range(2, 13))
 OFFSETS = {"10khz": 1e4, "100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
 TERMS = {"core": "core, Leeson with the loaded Q", "tune": "tune path",
-         "xcp_tail": "cross-coupled tail", "gate_bias": "Miller gate bias"}
+         "xcp_tail": "cross-coupled tail", "buffer_tail": "buffer tail",
+         "gate_bias": "Miller gate bias"}
+REFERENCES = ("80u", "90u", "110u", "120u")     # the margins bench's ibias points
+FLATNESS = ("02", "07", "11", "12")             # the flatness bench's vtune points
 DEVICE_RANGE_MV = 1950  # Vds and Vgs range of the 1.8 V models
 STARTUP_SPAN = 15e-9
 OUTPUT_SPAN = 2e-9
@@ -32,6 +36,10 @@ TUNE = "extracted core, tune bench"
 STARTUP = "extracted core, startup bench"
 CORE = "drawn core alone, extracted, core bench"
 V2I = "schematic, v2i bench"
+MODES = "extracted core, modes bench"
+WAKE = "extracted core, wake bench"
+MARGINS = "extracted core, margins bench"
+FLAT = "extracted core, flatness bench"
 WHOLE = "extracted core, model bench"
 MODEL = "Verilog-A model, model bench"
 AGREEMENT = "Verilog-A model against the extracted core, model bench"
@@ -336,6 +344,11 @@ class Figures:
     def at_corners(self, bench, name):
         return self.run.figures(self.config, bench, self.corners, name)
 
+    def at_reference(self, name, reference):
+        """A margins figure at each corner, with ibias at one of its points."""
+        return {corner: self.run.figure(self.config, "margins", f"{corner}_ibias_{reference}",
+                                        name) for corner in self.corners}
+
     def frequencies(self, corner):
         return [self.run.figure(self.config, "tune", corner, f"f_ghz_{round(10 * v):02d}")
                 for v in VTUNE]
@@ -449,8 +462,73 @@ def designer_rows(figures):
         row("Model's start-up, enable to 90% of its swing",
             figures.at_corners("model", "model_t90_ns"), "ns", 2, MODEL),
     ]
+    modes = [
+        row("Power-down (pd high), supply current", figures.at_corners("modes", "pd_current_ua"),
+            "uA", 3, MODES),
+        row("Standby (pd low, en low), supply current", figures.at_corners("modes", "standby_ma"),
+            "mA", 2, MODES),
+        row("Run (pd low, en high), supply current, largest over the tune points",
+            figures.supply_currents(), "mA", 2, TUNE),
+        row("Leaving power-down: pd falling to ready", figures.at_corners("wake", "ready_us"),
+            "us", 2, WAKE),
+        row("Leaving standby: en rising to 90% of the tank amplitude",
+            figures.at_corners("startup", "t90_ns"), "ns", 2, STARTUP),
+        row("Leaving run: en falling to the tank below 5% of its amplitude",
+            figures.at_corners("wake", "pulse_quiet_ns"), "ns", 2, WAKE),
+    ]
+    wake = [
+        row("pd falling to ready, en already high", figures.at_corners("wake", "ready_us"),
+            "us", 2, WAKE),
+        row("ready rising to the oscillation's start", figures.at_corners("wake", "wake_start_ns"),
+            "ns", 2, WAKE),
+        row("Wake: frequency 200 to 250 ns after the start, against the en-high reference",
+            figures.at_corners("wake", "wake_error_ppm"), "ppm", 0, WAKE),
+        row("en rising 1 us after pd falls: frequency 200 to 250 ns after the start",
+            figures.at_corners("wake", "late_error_ppm"), "ppm", 0, WAKE),
+        row("Power-up: ramp start to ready", figures.at_corners("wake", "powerup_ready_us"),
+            "us", 2, WAKE),
+        row("Power-up: ramp start to the oscillation's start",
+            figures.at_corners("wake", "powerup_us"), "us", 2, WAKE),
+        row("Power-up: frequency 200 to 250 ns after the start",
+            figures.at_corners("wake", "powerup_error_ppm"), "ppm", 0, WAKE),
+        row("Enable from standby: largest 50 ns window error until 200 ns after the "
+            "fast-settle switches open", figures.at_corners("wake", "f_step_ppm"), "ppm", 0, WAKE),
+        row("Enable from standby: en rising to the fast-settle switches opening",
+            figures.at_corners("wake", "hold_ns"), "ns", 0, WAKE),
+        row("20 ns en-low pulse while running: largest 50 ns window error after it",
+            figures.at_corners("wake", "pulse_error_ppm"), "ppm", 0, WAKE),
+    ]
+    real_use = []
+    for reference in REFERENCES:
+        current = reference.removesuffix("u")
+        real_use += [
+            row(f"Lowest frequency, reference {current} uA",
+                figures.at_reference("f_low_ghz", reference), "GHz", 3, MARGINS),
+            row(f"Highest frequency, reference {current} uA",
+                figures.at_reference("f_high_ghz", reference), "GHz", 3, MARGINS),
+            row(f"Smallest output, reference {current} uA",
+                figures.at_reference("vout_min_mv", reference), "mV", 1, MARGINS),
+        ]
+    flatness = []
+    for label in FLATNESS:
+        vtune = f"{int(label) / 10:.1f}"
+        flatness += [
+            row(f"Gain error from 100 Hz to 2 MHz, vtune {vtune} V",
+                figures.at_corners("flatness", f"tune_flatness_pct_{label}"), "%", 2, FLAT),
+            row(f"-3 dB frequency, vtune {vtune} V",
+                figures.at_corners("flatness", f"f3db_mhz_{label}"), "MHz", 0, FLAT),
+        ]
+    model += [
+        row("Power-down current, idd_pd", figures.at_corners("model", "pd_current_ua"),
+            "uA", 3, MODEL),
+        row("pd falling to ready, t_ready", figures.at_corners("model", "ready_us"),
+            "us", 2, MODEL),
+        row("Model's pd falling to its oscillation's start, en high",
+            figures.at_corners("model", "model_ready_us"), "us", 2, MODEL),
+    ]
     return {"tuning": tuning, "tank": tank, "supply": supply + stress, "noise": noise,
-            "tune_path": tune_path, "model": model}, voltages
+            "tune_path": tune_path, "model": model, "modes": modes, "wake": wake,
+            "real_use": real_use, "flatness": flatness}, voltages
 
 
 def enable_steps(started, settled):
@@ -601,6 +679,10 @@ def generate(build, limits, run_name, output, layout):
         samples=len(samples),
         tune_path=table(header, groups["tune_path"]),
         model=table(header, groups["model"]),
+        modes=table(header, groups["modes"]),
+        wake=table(header, groups["wake"]),
+        real_use=table(header, groups["real_use"]),
+        flatness=table(header, groups["flatness"]),
         tune_capacitance=number(run.figure(figures.config, "model", TYPICAL,
                                            "model_c_tune_pf"), 1),
         layout_png=os.path.relpath(layout, output.parent),

@@ -20,25 +20,32 @@ MIN_OUTPUT = 0.01       # V peak differential at the buffer, below which a point
 MIN_CYCLES = 20
 
 # Nets of the stress file, by column, and each MOS device of the core and the
-# buffer as (drain, gate, source). "0" is ground.
-NETS = {"tp_": "tp", "tn_": "tn", "vdd_": "vdd", "en_": "en"}
+# buffer as (drain, gate, source). "0" is ground. A device that only vdd lies
+# across, such as xpark's gate at vss under its drain at vdd while running, is
+# left out of the largest voltages.
+NETS = {"tp_": "tp", "tn_": "tn", "vdd_": "vdd"}
 DEVICES = {
     "core xm1": ("tp", "tn", "xs"),
     "core xm2": ("tn", "tp", "xs"),
-    "core xbypass": ("xs", "en", "vdd"),
-    "core xmt": ("xs", "xg", "mts"),
+    "core xsw": ("xs", "run", "xd"),
+    "core xpark": ("vdd", "runb", "xd"),
+    "core xmt": ("xd", "xg", "mts"),
     "core xdt": ("itail", "itail", "dts"),
     "core xctf": ("0", "xg", "0"),
+    "core xsettle": ("itail", "settle", "xg"),
     "core xm3": ("dp", "gp", "ms"),
     "core xm4": ("dn", "gn", "ms"),
-    "core xsm": ("ms", "en", "mt"),
+    "core xsm": ("ms", "run", "mt"),
     "core xmm": ("mt", "itune", "mms"),
     "core xdm": ("itune", "itune", "dms"),
     "buffer xinp": ("bdp", "tp", "bsp"),
     "buffer xinn": ("bdn", "tn", "bsn"),
-    "buffer xen": ("btail", "en", "bleg"),
-    "buffer xtail": ("bleg", "ibuf", "0"),
+    "buffer xen": ("btail", "run", "bleg"),
+    "buffer xtail": ("bleg", "btailgate", "0"),
     "buffer xdiode": ("ibuf", "ibuf", "0"),
+    "buffer xcfilter": ("0", "btailgate", "0"),
+    "buffer xsettlep": ("ibuf", "settleb", "btailgate"),
+    "buffer xsettlen": ("ibuf", "settle", "btailgate"),
 }
 
 
@@ -50,7 +57,7 @@ def stress_point(folder, label):
     miller = min(miller_vds_at_peak(t, nodes["gp"], nodes["dp"], nodes["ms"]),
                  miller_vds_at_peak(t, nodes["gn"], nodes["dn"], nodes["ms"]))
     return {"window": t, "nodes": nodes, "miller_vds": miller,
-            "stress": largest_differences(t, nodes, DEVICES)}
+            "stress": largest_differences(t, nodes, DEVICES, supply="vdd")}
 
 
 def measure_point(folder, label, vdd):
@@ -87,7 +94,7 @@ def measure_point(folder, label, vdd):
     point["stress"] = stress["stress"]
     point["miller_headroom"] = tail_headroom(stress["window"], nodes["mt"] - nodes["mms"],
                                              values["miller_vdsat"])
-    point["xcp_headroom"] = tail_headroom(stress["window"], nodes["xs"] - nodes["mts"],
+    point["xcp_headroom"] = tail_headroom(stress["window"], nodes["xd"] - nodes["mts"],
                                           values["xcp_vdsat"])
     return point
 

@@ -7,8 +7,7 @@ import numpy as np
 from spalm import measure
 from spalm.waveform import WaveformError, read_waveform, window
 
-REFERENCE_FROM = 20e-9  # the reference is settled from here to its end
-MAX_DRIFT = 1e-3
+REFERENCE_AFTER = 120e-9  # the reference window starts this long after en rises
 START_SHARE = 0.5       # the oscillation starts when its envelope reaches this share of the reference
 QUIET_SHARE = 0.05      # largest |tank| before ready, as a share of the reference amplitude
 HYSTERESIS = 0.05       # crossing hysteresis, as a share of the reference amplitude
@@ -16,15 +15,33 @@ SETTLED_AFTER = 200e-9  # a start is judged this long after it begins
 WINDOW = 50e-9
 WINDOW_STEP = 5e-9
 GROUND_SHARE = 0.01     # the power-up ramp must start below this share of vdd
+# every gate behind a filter resistor of 100 kohm or more: the cross-coupled
+# tail, the bias's PMOS turn-around, the Miller gate bias, ifold, the V2I's
+# floor and the buffer tail
+GATES = ("xg", "ntf", "vbm", "npf", "nflf", "tailgate")
 FIRST_POINT = 1e-9      # s, latest first sample of the power-up run
 
 
-def reference_run(path):
-    """Frequency and amplitude of the kicked run that is enabled from the start."""
-    data = window(read_waveform(path, ("tank",)), REFERENCE_FROM)
-    t, tank = data["time"], data["tank"]
-    frequency, _ = measure.settled_frequency(t, tank, MAX_DRIFT)
-    return frequency, measure.peak_amplitude(t, tank)
+def reference_window(path, half):
+    """Frequency and amplitude of the enable-step run from 120 to 170 ns after en rises.
+
+    The fast-settle switches still hold every filtered gate on its diode there, which is
+    where the gates settle after any time, since they carry no DC current. A run enabled
+    from its operating point is no reference: the start of the oscillation moves the
+    tail's drain and the Miller nodes, and with the switches open the filtered gates keep
+    that kick for tens of microseconds."""
+    data = read_waveform(path, ("tank", "en", "settle"))
+    t = data["time"]
+    rise = measure.crossing(t, data["en"], half)
+    start, stop = rise + REFERENCE_AFTER, rise + REFERENCE_AFTER + WINDOW
+    opens = measure.crossing(t, data["settle"], half, rising=False, after=rise)
+    if opens < stop:
+        raise measure.MeasureError(
+            f"{path}: the fast-settle switches open {1e9 * (opens - rise):.4g} ns after en "
+            f"rises, before the reference window ends at {1e9 * (stop - rise):.4g} ns")
+    data = window(data, start, stop)
+    frequency = measure.frequency(data["time"], data["tank"])
+    return frequency, measure.peak_amplitude(data["time"], data["tank"])
 
 
 def settled_start(t, tank, reference, amplitude, ready):
@@ -80,7 +97,8 @@ def step_run(path, reference, amplitude, half):
 
 
 def pulse_run(path, reference, amplitude, half):
-    """A short en-low pulse while running: how soon the tank is quiet, and the restart."""
+    """A short en-low pulse while running and settled: how soon the tank is quiet, and the
+    restart."""
     data = read_waveform(path, ("tank", "en", "settle"))
     t, tank = data["time"], data["tank"]
     falls = measure.crossing(t, data["en"], half, rising=False)
@@ -93,6 +111,17 @@ def pulse_run(path, reference, amplitude, half):
     opens = measure.crossing(t, data["settle"], half, rising=False, after=rise)
     error, _ = step_errors(t, tank, reference, amplitude, rise, opens)
     return {"quiet": t_env[low[0]] - falls, "hold": opens - rise, "error": error}
+
+
+def gate_distances(wake_path, step_path, half):
+    """Each filtered gate's distance from its operating point when ready rises in the wake run.
+    The operating point is the first sample of the enable-step run, which starts from it."""
+    wake = read_waveform(wake_path, ("pd", "ready") + GATES)
+    step = read_waveform(step_path, GATES)
+    falls = measure.crossing(wake["time"], wake["pd"], half, rising=False)
+    ready = measure.crossing(wake["time"], wake["ready"], half, after=falls)
+    return {gate: float(np.interp(ready, wake["time"], wake[gate]) - step[gate][0])
+            for gate in GATES}
 
 
 def summarize(results):
@@ -114,25 +143,26 @@ def summarize(results):
         ("pulse_quiet_ns", 1e9 * pulse["quiet"]),
         ("pulse_hold_ns", 1e9 * pulse["hold"]),
         ("pulse_error_ppm", 1e6 * pulse["error"]),
-    ]
+    ] + [(f"gate_{gate}_mv", 1e3 * value) for gate, value in results["gates"].items()]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     half = float(os.environ["SIGNOFF_VDD"]) / 2
     try:
-        reference, amplitude = reference_run(folder / "reference.dat")
+        frequency, amplitude = reference_window(folder / "step.dat", half)
         results = {
-            "wake": wake_run(folder / "wake.dat", reference, amplitude, half),
-            "late": wake_run(folder / "late.dat", reference, amplitude, half),
-            "powerup": powerup_run(folder / "powerup.dat", reference, amplitude, half),
-            "step": step_run(folder / "step.dat", reference, amplitude, half),
-            "pulse": pulse_run(folder / "pulse.dat", reference, amplitude, half),
+            "wake": wake_run(folder / "wake.dat", frequency, amplitude, half),
+            "late": wake_run(folder / "late.dat", frequency, amplitude, half),
+            "powerup": powerup_run(folder / "powerup.dat", frequency, amplitude, half),
+            "step": step_run(folder / "step.dat", frequency, amplitude, half),
+            "pulse": pulse_run(folder / "step.dat", frequency, amplitude, half),
+            "gates": gate_distances(folder / "wake.dat", folder / "step.dat", half),
         }
     except (WaveformError, measure.MeasureError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
-    print(f"f_reference_ghz = {reference / 1e9:.6g}")
+    print(f"f_reference_ghz = {frequency / 1e9:.6g}")
     for name, value in summarize(results):
         print(f"{name} = {value:.6g}")
     return 0

@@ -48,7 +48,7 @@ csettleb settleb vss 30f
 xready vdd vss pd en pdi pdb run runb settle settleb spalm_ready
 xbias vdd vss ibias pdi pdb settle settleb itail ibuf ifold vbm spalm_bias
 xv2i vdd vss vtune pdi settle settleb ifold itune spalm_v2i
-xcore vdd vss tp tn lp ln lc run vbm itail itune spalm_core
+xcore vdd vss tp tn lp ln lc run runb settle vbm itail itune spalm_core
 xbuffer vdd vss tp tn run settle settleb outp outn ibuf spalm_buffer
 
 * tank coil 9.2 nH and Miller coil 9 nH, differential

@@ -1,4 +1,4 @@
-.subckt spalm_core vdd vss tp tn lp ln lc en vbm itail itune
+.subckt spalm_core vdd vss tp tn lp ln lc en enb settle vbm itail itune
 
 * CROSS-COUPLED PAIR
 * small-signal loop gain of 3.4 at the slow_cold band top, where the loaded Q
@@ -21,8 +21,11 @@ xrtf1 itail tf1 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 2 Mohm filter in fo
 xrtf2 tf1 tf2 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ segment
 xrtf3 tf2 tf3 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ segment
 xrtf4 tf3 xg vss sky130_fd_pr__res_high_po w=0.35 l=500 $ segment
+* The fast-settle switch is a native device because xg sits at 1.03 to 1.14 V,
+* where a 1.8 V nfet with settle at 1.62 V stays off at slow_cold.
+xsettle itail settle xg vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.4 to 1.7 kohm, and its charge at opening moves xg by about 0.1 mV
 xctf vss xg vss vss sky130_fd_pr__nfet_01v8 w=300 l=10 nf=10 ad=87 as=87 pd=605.8 ps=605.8 $ about 25 pF of gate, which with the tail's own puts the corner near 2 kHz
-xmt xs xg mts vss sky130_fd_pr__nfet_01v8 w=1120 l=2 nf=70 ad=324.8 as=324.8 pd=2280.6 ps=2280.6 $ 3.5 mA, 0.34 V over saturation at slow_cold
+xmt xd xg mts vss sky130_fd_pr__nfet_01v8 w=1120 l=2 nf=70 ad=324.8 as=324.8 pd=2280.6 ps=2280.6 $ 3.5 mA, about 0.3 V over saturation at slow_cold after xsw's drop
 xrmt1 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ seven units in parallel, 71 ohm, 0.25 V
 xrmt2 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 xrmt3 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
@@ -31,11 +34,13 @@ xrmt5 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 xrmt6 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 xrmt7 mts vss vss sky130_fd_pr__res_high_po w=5.73 l=7.8 $ unit
 
-* ENABLE BYPASS
-* With en low this device carries the tail current past the pair, so the
-* output device stays saturated. A switch in the leg would leave it in triode,
-* and its gate charge, released at enable, moved the filtered gate by 0.2 V.
-xbypass xs en vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+* ENABLE
+* With en low the tail current flows through xpark instead of the pair, which
+* holds the tail's drain xd within 25 mV of its running average at every
+* corner. xd then does not step at release, and nothing kicks the filtered
+* gate xg through the 115 fF between them.
+xsw xs en xd vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.35 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8 $ 45 to 105 mV at 3.5 mA, where a plain nfet twice as wide drops 75 to 130 mV
+xpark vdd enb xd vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.35 nf=30 ad=87 as=87 pd=617.4 ps=617.4 $ its drop at 3.5 mA follows the pair's and xsw's together over the corners
 
 * MILLER GATE COUPLING
 * Cc of 1 pF against about 0.15 pF at the gate keeps 85% of the tank swing.

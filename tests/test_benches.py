@@ -122,9 +122,11 @@ def tune_folder(tmp_path, frequencies, amplitude=0.07, chirp_label=None):
         wphase = 2 * np.pi * frequency * window
         gate = 1.2 + 0.25 * np.sin(wphase)
         nets = {name: np.full(window.size, level) for name, level in (
-            ("vdd_", 1.8), ("en_", 1.8), ("xs", 0.9), ("xg", 1.1), ("mts", 0.25), ("dts", 0.25),
+            ("vdd_", 1.8), ("run", 1.8), ("runb", 0.0), ("settle", 0.0), ("settleb", 1.8),
+            ("xs", 0.9), ("xd", 0.85), ("xg", 1.1), ("mts", 0.25), ("dts", 0.25),
             ("mt", 0.35), ("mms", 0.15), ("dms", 0.1), ("itail", 1.1), ("itune", 0.8),
-            ("bsp", 1.0), ("bsn", 1.0), ("btail", 0.9), ("bleg", 0.4), ("ibuf", 0.8))}
+            ("bsp", 1.0), ("bsn", 1.0), ("btail", 0.9), ("bleg", 0.4), ("btailgate", 0.8),
+            ("ibuf", 0.8))}
         nets.update({
             "tp_": 1.8 + 0.3 * np.sin(wphase), "tn_": 1.8 - 0.3 * np.sin(wphase),
             "gp": gate, "gn": 2.4 - gate,
@@ -161,7 +163,7 @@ def edge_nets(tmp_path, window, nets):
     edges = dict(nets)
     low = (window > window[0] + 1e-9) & (window < window[0] + 2e-9)
     down = window > window[0] + 3e-9
-    edges["en_"] = np.where(low | down, 0.0, nets["en_"])
+    edges["run"] = np.where(low | down, 0.0, nets["run"])
     edges["ms"] = np.select([low, down], [0.3, 0.0], nets["ms"])
     for net in ("dp", "dn"):
         edges[net] = np.where(down, 1.8, nets[net])
@@ -190,14 +192,18 @@ def test_tune_main_on_known_waveforms(tmp_path, monkeypatch, capsys):
     assert float(lines["points_silent"]) == 0
     # at the gate peak the drain is at 1.15 V and the source at 0.4 V
     assert float(lines["miller_vds_mv_07"]) == pytest.approx(750, abs=3)
-    # mt - mms less vdsat: 0.35 - 0.15 - 0.15; xs - mts less vdsat: 0.9 - 0.25 - 0.2
+    # mt - mms less vdsat: 0.35 - 0.15 - 0.15; the tail's drain xd, below the series
+    # switch, less mts and vdsat: 0.85 - 0.25 - 0.2
     assert float(lines["miller_headroom_mv_07"]) == pytest.approx(50, abs=1e-6)
-    assert float(lines["xcp_headroom_mv"]) == pytest.approx(450, abs=1e-6)
+    assert float(lines["xcp_headroom_mv"]) == pytest.approx(400, abs=1e-6)
     # over the tune points the largest |vds| is the Miller pair's drain peak of 1.75 V
     # over 0.4 V, ahead of the cross-coupled pair's 2.1 - 0.9 V; largest |vgs| the
     # Miller switch's 1.8 - 0.35 V, ahead of the buffer switch's 1.8 - 0.4 V
     assert float(lines["vgs_max_mv"]) == pytest.approx(1450, abs=2)
     assert "largest |vgs| over the tune points is 1450 mV, on core xsm" in captured.out
+    # xpark's gate at vss under its drain at vdd is left out, so the Miller switch's
+    # 1.8 - 0.4 V is the largest |vgd|
+    assert float(lines["vgd_max_mv"]) == pytest.approx(1400, abs=2)
     assert "largest |vds| over the tune points is 1350 mV, on core xm" in captured.out
     # Over the edges the Miller drain peaks at 1.75 V over ms at 0.3 V while en is low.
     # In power-down the drains sit at vdd over ms at vss, 1.8 V, which only vdd lies

@@ -36,6 +36,21 @@ def grid(stop, start=0.0):
     return np.arange(start, stop, STEP)
 
 
+# operating points of the filtered gates, and where the wake leaves them
+GATE_OPERATING = {"xg": 0.95, "ntf": 0.82, "vbm": 1.21, "npf": 0.76, "nflf": 1.18,
+                  "tailgate": 0.85}
+GATE_WAKE = {"xg": 0.0003, "ntf": -0.0001, "vbm": 0.0005, "npf": -0.002, "nflf": 0.0,
+             "tailgate": 0.0012}
+
+
+def gates(t, offsets=None, drift=0.0):
+    """Gate columns at their operating points plus offsets, drifting by drift volts a
+    microsecond."""
+    offsets = offsets or {}
+    return {gate: np.full(t.size, level + offsets.get(gate, 0.0)) + drift * t / 1e-6
+            for gate, level in GATE_OPERATING.items()}
+
+
 # EVENTS
 
 @pytest.mark.parametrize("rising, expected", [(True, 1.25e-9), (False, 3.75e-9)])
@@ -118,11 +133,6 @@ def test_last_window_before_the_first():
 
 # RUNS
 
-def write_reference(folder, frequency=F_REF):
-    t = grid(40e-9)
-    write_columns(folder / "reference.dat", {"time": t, "tank": tone(t, frequency)})
-
-
 def write_wake(folder, name="wake.dat", ready=6.5e-6, start=6.505e-6, ppm=200, end=None):
     quiet = np.union1d(np.linspace(0, ready - 1e-9, 400), np.arange(0.499e-6, 0.501e-6, 10e-12))
     busy = grid(end or ready + 300e-9, ready - 1e-9 + STEP)
@@ -130,7 +140,8 @@ def write_wake(folder, name="wake.dat", ready=6.5e-6, start=6.505e-6, ppm=200, e
     tank = tone(t, F_REF * (1 + ppm * 1e-6), start=start)
     write_columns(folder / name, {"time": t, "tank": tank, "pd": edge(t, 0.5e-6, rising=False),
                                   "en": np.full(t.size, 2 * HALF), "ready": edge(t, ready),
-                                  "settle": edge(t, ready + 240e-9, rising=False)})
+                                  "settle": edge(t, ready + 240e-9, rising=False),
+                                  **gates(t, GATE_WAKE)})
 
 
 def test_wake_on_a_known_start(tmp_path):
@@ -180,14 +191,38 @@ def test_powerup_must_start_from_zero(tmp_path):
         wake.powerup_run(tmp_path / "powerup.dat", F_REF, AMPLITUDE, HALF)
 
 
-def write_step(folder, opens=300e-9, settle=True, name="step.dat"):
-    t = grid(opens + 250e-9 if settle else 700e-9)
-    # -900 ppm until 180 ns after en, -300 ppm until 30 ns after the switches open, then
-    # +100 ppm
-    rate = F_REF * (1 + 1e-6 * np.select([t < 200e-9, t < opens + 30e-9], [-900, -300], 100))
-    write_columns(folder / name, {
-        "time": t, "tank": tone(t, lambda _: rate), "en": edge(t, 20e-9),
-        "settle": 2 * HALF - edge(t, opens) if settle else np.full(t.size, 2 * HALF)})
+def write_step(folder, opens=300e-9, settle=True, pulse_ppm=None):
+    """The enable-step run: -900 ppm until 80 ns after en rises, the reference frequency
+    until 180 ns after, -300 ppm until 30 ns after the switches open, then +100 ppm. With
+    pulse_ppm, en then goes low from 640 to 660 ns and the restart runs at pulse_ppm."""
+    t = grid((opens + 250e-9 if settle else 700e-9) if pulse_ppm is None else 1200e-9)
+    ppm = np.select([t < 100e-9, t < 200e-9, t < opens + 30e-9], [-900, 0, -300], 100)
+    en = edge(t, 20e-9)
+    level = np.full(t.size, 2 * HALF) if not settle else 2 * HALF - edge(t, opens)
+    envelope = np.ones(t.size)
+    if pulse_ppm is not None:
+        ppm = np.where(t > 660e-9, pulse_ppm, ppm)
+        en = en - edge(t, 640e-9) + edge(t, 660e-9)
+        level = np.where((t > 640e-9) & (t < 900e-9), 2 * HALF, level)
+        envelope = np.where((t > 640.05e-9) & (t < 660.05e-9),
+                            np.exp(-np.clip(t - 640.05e-9, 0, None) / 0.5e-9), 1.0)
+    tank = envelope * tone(t, lambda _: F_REF * (1 + 1e-6 * ppm))
+    write_columns(folder / "step.dat", {"time": t, "tank": tank, "en": en, "settle": level,
+                                        **gates(t, drift=0.01)})
+
+
+def test_reference_from_the_step_run_while_the_switches_hold(tmp_path):
+    write_step(tmp_path)
+    frequency, amplitude = wake.reference_window(tmp_path / "step.dat", HALF)
+    assert frequency == pytest.approx(F_REF, rel=2e-6)
+    assert amplitude == pytest.approx(AMPLITUDE, rel=1e-3)
+
+
+def test_reference_fails_when_the_switches_open_inside_its_window(tmp_path):
+    write_step(tmp_path, opens=150e-9)
+    with pytest.raises(MeasureError, match="open 130 ns after en rises, before the reference "
+                                           "window ends at 170 ns"):
+        wake.reference_window(tmp_path / "step.dat", HALF)
 
 
 def test_step_takes_the_windows_from_200_ns_after_en(tmp_path):
@@ -229,6 +264,23 @@ def test_pulse_quiet_time_and_restart(tmp_path):
     assert 1e6 * result["error"] == pytest.approx(50, abs=3)
 
 
+def test_gate_distances_at_ready(tmp_path):
+    write_wake(tmp_path)
+    write_step(tmp_path)
+    distances = wake.gate_distances(tmp_path / "wake.dat", tmp_path / "step.dat", HALF)
+    # against the first sample of the step run, not its drifting later ones
+    assert distances == pytest.approx(GATE_WAKE, abs=1e-9)
+
+
+def test_gate_distances_need_every_gate(tmp_path):
+    write_step(tmp_path)
+    t = np.linspace(0, 7e-6, 701)
+    write_columns(tmp_path / "wake.dat", {"time": t, "pd": edge(t, 0.5e-6, rising=False),
+                                          "ready": edge(t, 6.5e-6), "xg": 0 * t + 0.95})
+    with pytest.raises(WaveformError, match="missing columns: ntf, vbm, npf, nflf, tailgate"):
+        wake.gate_distances(tmp_path / "wake.dat", tmp_path / "step.dat", HALF)
+
+
 # BENCH
 
 def printed(output):
@@ -237,12 +289,10 @@ def printed(output):
 
 
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
-    write_reference(tmp_path)
     write_wake(tmp_path)
     write_wake(tmp_path, name="late.dat", ppm=-40)
     write_powerup(tmp_path)
-    write_step(tmp_path)
-    write_pulse(tmp_path, ppm=-20)
+    write_step(tmp_path, pulse_ppm=-20)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert wake.main() == 0
@@ -255,10 +305,11 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert figures["hold_ns"] == pytest.approx(280, abs=1e-3)
     assert figures["pulse_error_ppm"] == pytest.approx(-20, abs=3)
     assert figures["f_reference_ghz"] == pytest.approx(2.45, rel=1e-6)
+    assert figures["gate_npf_mv"] == pytest.approx(-2.0, abs=1e-6)
 
 
 def test_main_without_a_run_fails(tmp_path, monkeypatch, capsys):
-    write_reference(tmp_path)
+    write_step(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert wake.main() == 1

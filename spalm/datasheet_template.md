@@ -2,18 +2,20 @@
 
 # Spalm datasheet
 
-Spalm is a 2.5 GHz LC voltage-controlled oscillator for SKY130, the clock source of a serializer and clock-recovery PLL. The kit has no characterised varactor, so the tank is tuned by the Miller capacitance of a differential pair whose transconductance the tune current sets. It is specified to cover 2.45 to 2.55 GHz for a tune input of 0.2 to 1.2 V, and it has no logic and no trim.
+Spalm is a 2.5 GHz LC voltage-controlled oscillator for SKY130, the clock source of a serializer and clock-recovery PLL. The kit has no characterised varactor, so the tank is tuned by the Miller capacitance of a differential pair whose transconductance the tune current sets. It is specified to cover 2.45 to 2.55 GHz for a tune input of 0.2 to 1.2 V, and it has no trim. A power-down pin turns every current off, and an internal ready delay makes every start a settled one.
 
-Every figure below is from the ${run}, which ran `signoff run` on signoff/spalm.toml and signoff/spalm_core.toml. The Source column gives the netlist and the bench. The extracted core is spalm_core as drawn, extracted with capacitance only, and simulated with the schematics of the bias, V2I, buffer and coils. The model is the Verilog-A model of the whole IP. The phase noise is an estimate from .noise at the operating point, not a periodic noise analysis. ${verdicts}
+Every figure below is from the ${run}, which ran `signoff run` on signoff/spalm.toml and signoff/spalm_core.toml. The Source column gives the netlist and the bench. The extracted core is spalm_core as drawn, extracted with capacitance only, and simulated with the schematics of the control block, bias, V2I, buffer and coils. The model is the Verilog-A model of the whole IP. The phase noise is an estimate from .noise at the operating point, not a periodic noise analysis. ${verdicts}
 
 ## Block diagram
 
 ```
+ pd, en --> [spalm_ready: ready delay, run = en and ready, fast-settle hold]
+                 | pdi, pdb, run, runb, settle, settleb (to every block)
                       ifold                          vbm (Miller gate bias)
  ibias --> [spalm_bias] ---> [spalm_v2i] <-- vtune       |
               |  itail, ibuf        | itune               v
               v                     v                  Cc (MIM)
- en ---> [spalm_core: XCP + filtered tail + bypass | Miller pair + 4:5 tail mirror + Cf + res_high_po] <--> lp/ln/lc  Miller coil
+ run --> [spalm_core: XCP + filtered tail + parked tail | Miller pair + 4:5 tail mirror + Cf + res_high_po] <--> lp/ln/lc  Miller coil
                    tp/tn  <-->  tank coil
                      |
                      +--> [spalm_buffer] --> cap_mim_m3_1 --> outp/outn --> 100 ohm
@@ -29,7 +31,8 @@ The drawn core:
 |---|---|
 | vdd, vss | supply |
 | ibias | 100 uA reference current, sunk |
-| en | high enables the oscillation. Low stops the oscillation only, while the bias, the V2I, the filtered mirror gates and the cross-coupled tail stay on, so that the oscillator starts about 2 ns after release. |
+| en | high lets the oscillation run once ready is high. Low stops the oscillation only, while the bias, the V2I, the filtered mirror gates and the cross-coupled tail stay on (standby), so that the oscillator starts about 2 ns after en rises. |
+| pd | high for power-down: every current of the IP off. ready rises a fixed delay after pd falls or the supply comes up, and falls at once with pd. |
 | vtune | tune input, frequency rises with vtune. About ${tune_capacitance} pF at tt, the native gates of the V2I (the model bench's transfer run). |
 | outp, outn | AC-coupled differential output for a 100 ohm load |
 | tp, tn | tank nodes, brought out for the start-up bench's kick and left open in use |
@@ -38,7 +41,7 @@ The drawn core:
 
 ${conditions}
 
-en must be driven to vdd or vss, because the tail bypass is a pfet from vdd with en on its gate. ${corners}
+en and pd are CMOS inputs referred to vdd and vss. ${corners}
 
 ## Electrical characteristics
 
@@ -68,6 +71,34 @@ ${supply}
 
 ${stress}
 
+### Modes
+
+| pd | en | Mode | What runs |
+|---|---|---|---|
+| high | either | power-down | nothing; the reference may stay on, and its own current is not counted |
+| low | low | standby | bias, V2I and filtered gates, with their fast-settle switches closed |
+| low | high | run | everything, once ready is high |
+
+${modes}
+
+### Power-up and wake
+
+Inside, the oscillation runs on en and an internal ready. ready comes from an RC timer that pdb charges, so it rises a fixed delay after pd falls or after the supply comes up, and it falls at once with pd. While the oscillation is not running, and for a hold after it starts, switches across every filter resistor of 100 kohm or more are closed, so each filtered gate settles through its diode in microseconds; en falling or pd rising closes them again at once. A supply ramp of up to 10 us with pd low and en high therefore ends in a settled start without any sequencing, and so does any order of pd and en edges. The power-up run ramps vdd and the reference from zero in 10 us with pd low and en tied high. Every frequency error is against a run held enabled from the start at vtune 0.7 V.
+
+${wake}
+
+### Real use
+
+The specification's rows take a 100 uA reference and ideal coils. The margins bench runs the band ends (vtune 0.2 and 1.2 V) with 15 fF across each coil half, 40 fF from each coil end to vss and 0.5 pF on each output beside its 50 ohm, with the reference at 80, 90, 110 and 120 uA. The rows at 90 and 110 uA keep the specification's band and output limits. The figures at 80 and 120 uA are stated only.
+
+${real_use}
+
+### Tuning-gain flatness
+
+The flatness bench is an AC run of the tune path, from vtune to the Miller tail current through spalm_bias, spalm_v2i and the core's Miller tail mirror, with the fast-settle switches open. The gain error is the largest magnitude of the complex difference between the gain and its DC value, as a share of the DC value.
+
+${flatness}
+
 ### Mismatch
 
 The startup bench runs ${samples} fixed-seed mismatch samples at tt. The frequency is that of each sample's reference run, enabled from the start.
@@ -92,14 +123,14 @@ ${tune_path}
 
 ## Behavioural model
 
-model/spalm.va is a Verilog-A model of Spalm with the IP's pins (vdd, vss, ibias, en, vtune, outp, outn). OpenVAF compiles it (`make model` writes build/model/spalm.osdi), and ngspice loads it with `pre_osdi` or an `osdi` line in .spiceinit. It is instanced as an N device of a model card whose module is spalm. The phase is integrated with ddt on an internal node, and the output is a differential sine.
+model/spalm.va is a Verilog-A model of Spalm with the IP's pins but the tank nodes (vdd, vss, ibias, en, pd, vtune, outp, outn). OpenVAF compiles it (`make model` writes build/model/spalm.osdi), and ngspice loads it with `pre_osdi` or an `osdi` line in .spiceinit. It is instanced as an N device of a model card whose module is spalm. The phase is integrated with ddt on an internal node, and the output is a differential sine.
 
 - The tuning curve is the V2I's itune against vtune, a cubic, followed by the core's 1/f^2 as a cubic in the square root of itune, since the Miller capacitance follows the pair's gm. Outside 0.2 to 1.2 V the frequency goes on along the end slope, which the transistors do not follow.
-- The swing is a cubic in itune. en gates it through a first-order envelope that reaches 90% t_start after en rises.
+- The swing is a cubic in itune. en and ready gate it through a first-order envelope that reaches 90% t_start after the oscillation is let run. ready comes from an internal timer that fills toward vdd while pd is low and rises when it passes ready_share of vdd, t_ready after pd falls, and that empties at once when pd rises.
 - Each output side is a Norton source behind r_out and c_out, the buffer's output impedance at the carrier as a series R and C. outp and outn have no DC path of their own, as in the IP.
-- vdd draws idd_on or idd_off, ibias is a resistor that gives the reference input's voltage at 100 uA, and vtune carries c_tune.
+- vdd draws idd_on while running, idd_off in standby and idd_pd in power-down, ibias is a resistor that gives the reference input's voltage at 100 uA, and vtune carries c_tune.
 
-The model has no noise, and it leaves out the slow frequency recovery after en rises (the frequency step row above). The model bench fits a card at each corner from runs of its own at that corner: a DC sweep of vtune through the IP from 0.15 to 1.25 V, which steps past 0.7 V, the core and buffer fed with bench currents at the itune of vtune 0.2, 0.45, 0.95 and 1.2 V, and an AC run of the buffer alone. None of these runs is at the point where the model is compared. The card is model.sp in the bench's folder of each corner. Its figures:
+The model has no noise, and its frequency does not settle after a start the way the IP's does (the wake figures above). The model bench fits a card at each corner from runs of its own at that corner: a DC sweep of vtune through the IP from 0.15 to 1.25 V, which steps past 0.7 V, the core and buffer fed with bench currents at the itune of vtune 0.2, 0.45, 0.95 and 1.2 V, an AC run of the buffer alone, and a power-down run and a wake with en low of the whole IP. None of these runs is at the point where the model is compared. The card is model.sp in the bench's folder of each corner. Its figures:
 
 ${model}
 
@@ -115,7 +146,7 @@ Tank voltage of the start-up run at tt, vtune 0.7 V, extracted core, startup ben
 
 ![Phase-noise estimate](${phase_noise_png})
 
-Phase-noise estimate against offset at tt, vtune 0.7 V, with its four terms and their total, extracted core, model bench, ${run}.
+Phase-noise estimate against offset at tt, vtune 0.7 V, with its five terms and their total, extracted core, model bench, ${run}.
 
 ![Buffer output](${output_png})
 
