@@ -292,7 +292,19 @@ def test_datasheet_from_case_run(tree, capsys):
     assert "| 2.4400 GHz | 2.4500 GHz | 5.0 MHz |" in text
     assert "Vds at fast_hot, 1730 mV, 220 mV inside the 1.95 V range" in text
     assert "| Miller gate bias | -98.0 | -118.0 | -138.0 | -158.0 |" in text
+    assert "| buffer tail | -90.0 | -110.0 | -130.0 | -150.0 |" in text
     assert "| total | -60.0 | -80.0 | -100.0 | -120.0 |" in text
+    # modes: power-down current in uA, and the time to leave power-down
+    assert ("| Power-down (pd high), supply current | 0.000 | 0.006 | 0.900 | uA "
+            "| extracted core, modes bench |") in text
+    assert "| Leaving power-down: pd falling to ready | 5.31 | 6.12 | 7.87 | us |" in text
+    # the enable step keeps its sign, so the range runs from slow_cold's -58 to fast_hot's +31
+    assert "until 200 ns after the fast-settle switches open | -58 | -17 | 31 | ppm |" in text
+    # real use at 120 uA: f_high less 0.2 GHz a unit of reference, the output with it
+    assert "| Highest frequency, reference 120 uA | 2.520 | 2.640 | 2.910 | GHz |" in text
+    assert "| Smallest output, reference 80 uA | 97.8 | 104.9 | 112.0 | mV |" in text
+    assert "| Gain error from 100 Hz to 2 MHz, vtune 1.1 V | 0.86 | 0.87 | 1.65 | % |" in text
+    assert "| pd falling to ready, t_ready | 5.31 | 6.12 | 7.87 | us | Verilog-A model" in text
     assert "](../layout.png)" in text
     for name in ("tuning", "startup", "phase_noise", "output"):
         picture = output.with_name(f"datasheet_{name}.png")
@@ -334,6 +346,13 @@ def remove_line(path, start):
      "tune/tt/tune_07.dat: line 3: 'x' in column 'out' is not a number"),
     (lambda run: (run / "spalm/spec/startup/tt/startup_07.dat").unlink(),
      "startup/tt/startup_07.dat: no such file"),
+    (lambda run: shutil.rmtree(run / "spalm/spec/margins/fast_hot_ibias_120u"),
+     "margins/fast_hot_ibias_120u: no such folder"),
+    (lambda run: remove_line(run / "spalm/spec/wake/slow_cold/post.log", "f_step_ppm"),
+     "wake/slow_cold/post.log: figure 'f_step_ppm' is missing"),
+    (lambda run: replace(run / "spalm/spec/flatness/tt/run.log", "f3db_mhz_12 = 1.400000e+02",
+                         "f3db_mhz_12 = none"),
+     "flatness/tt/run.log: line 11: figure 'f3db_mhz_12' is 'none', not a number"),
 ])
 def test_damaged_run_fails_and_writes_nothing(tree, capsys, damage, message):
     run, output, arguments = tree
