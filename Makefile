@@ -77,10 +77,14 @@ check: setup extract model test signoff
 test:
 	$(PYTHON) -m pytest -q
 
+# The drawn core's configuration runs beside the whole IP's, whose long
+# benches would otherwise leave cores idle at its end; its log follows.
 signoff:
-	@status=0; \
+	@mkdir -p build; status=0; \
+	signoff run -v $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run -v $(CONFIG) || status=$$?; \
-	signoff run -v $(CORE_CONFIG) || status=$$?; \
+	wait $$core || status=$$?; \
+	cat build/signoff_core.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # spalm_v2i DC transfer at each CI corner
@@ -88,14 +92,18 @@ v2i-sweep: setup model
 	for corner in $(CORNERS); do signoff sim $(CONFIG) v2i --corner $$corner || exit 1; done
 
 # each block's shortest bench at the crossings, outside CI; every run's logs
-# are kept in build/crossings/BENCH-CORNER
-crossings: setup extract model
-	for bench in v2i buffer tune startup; do \
-	  for corner in $(CROSSING_CORNERS); do \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || exit 1; \
-	    mkdir -p build/crossings/$$bench-$$corner; \
-	    cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/*.log build/crossings/$$bench-$$corner/; \
-	  done; \
+# are kept in build/crossings/BENCH-CORNER. The benches are separate targets,
+# so `make -j crossings` runs them side by side, each through its corners in
+# turn, since two runs of one bench would share a folder.
+CROSSING_BENCHES = v2i buffer tune startup modes wake flatness
+
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+
+crossings-%: setup extract model
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSINGS) $* --corner $$corner --samples 0 || exit 1; \
+	  mkdir -p build/crossings/$*-$$corner; \
+	  cp build/signoff/crossings.sim.$*/spec/$*/$$corner/*.log build/crossings/$*-$$corner/; \
 	done
 
 # the datasheet and its plots from the sign-off run left in build/signoff

@@ -41,6 +41,9 @@ set wr_vecnames
 option numdgt=10
 save tp tn
 let supply = @vdd[dc]
+* A 5 ps step gives t90 within 1 ps of a 2 ps one at a third of the time,
+* which the mismatch run needs. It reads every frequency about 420 ppm
+* lower, so the band is taken from the tune bench's 2 ps runs.
 
 foreach label 02 07 12
   if $label = 2
@@ -56,7 +59,7 @@ foreach label 02 07 12
   * REFERENCE: enabled from the start and kicked hard, for the end amplitude
   alter @ven[pulse] = [ $&supply $&supply 0 100p 100p 1 2 ]
   alter @ikick[pulse] = [ 0 1m 0.1n 10p 10p 0.5n 1 ]
-  tran 2p 40n 0 2p
+  tran 5p 40n 0 5p
   let tank = v(tp) - v(tn)
   wrdata reference_{$label}.dat tank
   destroy all
@@ -65,7 +68,7 @@ foreach label 02 07 12
   * constants of the Miller gate bias past release
   alter @ven[pulse] = [ 0 $&supply 2n 100p 100p 1 2 ]
   alter @ikick[pulse] = [ 0 10u 2n 10p 10p 0.5n 1 ]
-  tran 2p 115n 0 2p
+  tran 5p 115n 0 5p
   let tank = v(tp) - v(tn)
   wrdata startup_{$label}.dat tank
   destroy all

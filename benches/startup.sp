@@ -26,6 +26,9 @@ set wr_vecnames
 option numdgt=10
 save tp tn
 let supply = @vdd[dc]
+* A 5 ps step gives t90 within 1 ps of a 2 ps one at a third of the time,
+* which the mismatch run needs. It reads every frequency about 420 ppm
+* lower, so the band is taken from the tune bench's 2 ps runs.
 
 foreach label 02 07 12
   let vt = $label / 10
@@ -34,7 +37,7 @@ foreach label 02 07 12
   * REFERENCE: enabled from the start and kicked hard, for the end amplitude
   alter @ven[pulse] = [ $&supply $&supply 0 100p 100p 1 2 ]
   alter @ikick[pulse] = [ 0 1m 0.1n 10p 10p 0.5n 1 ]
-  tran 2p 40n 0 2p
+  tran 5p 40n 0 5p
   let tank = v(tp) - v(tn)
   wrdata reference_{$label}.dat tank
   destroy all
@@ -44,7 +47,7 @@ foreach label 02 07 12
   * release disturbs, so the run goes on five of its time constants.
   alter @ven[pulse] = [ 0 $&supply 2n 100p 100p 1 2 ]
   alter @ikick[pulse] = [ 0 10u 2n 10p 10p 0.5n 1 ]
-  tran 2p 115n 0 2p
+  tran 5p 115n 0 5p
   let tank = v(tp) - v(tn)
   wrdata startup_{$label}.dat tank
   destroy all
