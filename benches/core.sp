@@ -23,7 +23,7 @@ ritune vdd itune 1meg
 
 * CORE, COILS AND THE BUFFER AS ITS LOAD, as in spalm
 xcore vdd 0 tp tn lp ln lc run runb settle vbm itail itune spalm_core
-xtank tp tn vdd 0 spalm_coil l=9.2n q=10
+xtank tp tn vdd 0 spalm_coil l=8.75n q=10
 xmiller lp ln lc 0 spalm_coil l=9n q=10
 xbuffer vdd 0 tp tn run settle settleb outp outn ibuf spalm_buffer
 xbufferw 0 outp outn ibuf spalm_buffer_wires

@@ -28,7 +28,7 @@ xroutes 0 tp tn lp ln spalm_routes
 * COILS
 * The Miller tail current reaches the Miller coil's centre tap through the
 * core's own tap resistors from vdd, and is read by the 0 V source there.
-xtank tp tn vdd 0 spalm_coil l=9.2n q=10
+xtank tp tn vdd 0 spalm_coil l=8.75n q=10
 vmiller lc lctap 0
 xmiller lp ln lctap 0 spalm_coil l=9n q=10
 

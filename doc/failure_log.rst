@@ -342,6 +342,43 @@ Tuning gain not flat with only the filter removed
   first 13.5 pF, tuned with an ideal capacitor, gave 2.14% with the kit's
   MIM at its high corner, so it became 11.6 pF.
 
+Real-use band
+-------------
+
+Tune path that ignores the reference
+  The band top at fast_hot rests on ifold less the native's current, and a
+  10% move of the reference moves the top itune by about 35%. With the
+  replica's gate fed from an ideal source that does not follow the
+  reference (a scratch what-if), the fast_hot top with a drawn coil's
+  capacitance and the pad read 2.546 and 2.520 GHz at 90 and 110 uA,
+  against 2.571 and 2.500 GHz: the top still falls about 1% for 20% more
+  reference with the top itune held, because the tank amplitude follows the
+  cross-coupled tail. The lever is worth at most about 0.8% at 110 uA.
+
+Thick-oxide diode for the replica's gate
+  A replica gate from an nfet_g5v0d10v5 diode fed 50 uA, with a 9.0 nH tank
+  coil, met real_band_high (2.611 GHz at fast_hot with 110 uA), but
+  v2i_saturation fell to 21.8 mV at fast_hot (limit 25) and the tuning
+  gain's flatness to 4.52% at fast_hot and 2.13% at slow_cold (limit 2%).
+  The diode falls about 0.7 mV/K, so the top itune at fast_hot dropped to
+  217 uA, which lowers the fold node and slows its pole. Reverted. A gate
+  voltage moved by only -29 mV at fast_hot and +24 mV at slow_cold already
+  gave 2.15% and 1.97% flatness, so the tune path has no room to cut the
+  fast_hot top current, and a poly-resistor peaking reference, screened at
+  DC, would have raised it (488 to 572 uA against 476 uA).
+
+Tank coil for the real-use rows
+  With the tune path left as it was, the tank coil went from 9.2 to
+  8.75 nH. The budget at the fast_hot top, from the locked bench's
+  2.613 GHz: a drawn coil's capacitance -2.9%, the pad +0.03%, the reference
+  at 110 uA -1.33%, mismatch (3 sigma) -0.34%, and the smaller coil +2.9%.
+  At the bottom the coil costs 2.1 to 2.5%, which leaves 0.8% to the 2.40 GHz
+  stretch limit at fast_hot and to the 2.45 GHz limit at the ss, 1.62 V,
+  -40 C crossing with low resistors and capacitors. The coil works from
+  about 8.62 to 8.87 nH. A scratch bench that swapped the coil by matching
+  "l=9.2n" ran every later value at 9.0 nH once spalm.sp had changed, which
+  the identical figures gave away.
+
 Behavioural model
 -----------------
 

@@ -51,8 +51,8 @@ xv2i vdd vss vtune pdi settle settleb ifold itune spalm_v2i
 xcore vdd vss tp tn lp ln lc run runb settle vbm itail itune spalm_core
 xbuffer vdd vss tp tn run settle settleb outp outn ibuf spalm_buffer
 
-* tank coil 9.2 nH and Miller coil 9 nH, differential
-xtank tp tn vdd vss spalm_coil l=9.2n q=10 cturn={cturn} cground={cground}
+* tank coil 8.75 nH and Miller coil 9 nH, differential
+xtank tp tn vdd vss spalm_coil l=8.75n q=10 cturn={cturn} cground={cground}
 xmiller lp ln lc vss spalm_coil l=9n q=10 cturn={cturn} cground={cground}
 
 xroutes vss tp tn lp ln spalm_routes
