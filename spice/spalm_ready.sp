@@ -31,16 +31,19 @@ xrdyp ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * RUN
 * en, ready and pdb into one NAND, so run falls a gate delay after pd rises
-xna1 nand en na1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna2 na1 ready na2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna3 na2 pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnp1 nand en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnp2 nand ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnp3 nand pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrun run nand vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF of enable switch gates
-xrunp run nand vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrunb runb run vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrunbp runb run vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xna1 nand en na1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna2 na1 ready na2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna3 na2 pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnp1 nand en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnp2 nand ready vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnp3 nand pdb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The core's series switch and parking device hang about 2 pF on run and
+* 0.9 pF on runb, and couple the tail's drain into them, so both drivers are
+* wide to keep each line within a few tens of millivolts of its rail.
+xrun run nand vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xrunp run nand vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
+xrunb runb run vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xrunbp runb run vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
 
 * HOLD
 * The fast-settle switches stay closed for about 240 ns after run rises (180
