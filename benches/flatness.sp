@@ -44,8 +44,10 @@ foreach label 02 07 11 12
   alter vtune dc = $&vt
 
   * The 0.1 Hz point stands for DC, and the row is judged from 100 Hz to 2 MHz.
+  * The gain is taken from the vtune pin, so the bench's 1 kohm source into the
+  * pin's capacitance (about 0.9% at 2 MHz) stays out of it.
   ac dec 20 0.1 1g
-  let gain = i(vmiller)
+  let gain = i(vmiller) / v(vtune)
   let gain_dc = gain[0]
   let error_pct = 100 * mag(gain - gain_dc) / mag(gain_dc)
   let relative = mag(gain) / mag(gain_dc)

@@ -26,6 +26,9 @@ TERMS = {"core": "core, Leeson with the loaded Q", "tune": "tune path",
          "gate_bias": "Miller gate bias"}
 REFERENCES = ("80u", "90u", "110u", "120u")     # the margins bench's ibias points
 FLATNESS = ("02", "07", "11", "12")             # the flatness bench's vtune points
+GATES = {"xg": "cross-coupled tail gate xg", "ntf": "PMOS turn-around gate ntf",
+         "vbm": "Miller gate bias vbm", "npf": "ifold gate npf", "nflf": "V2I floor nflf",
+         "tailgate": "buffer tail gate"}            # the filtered gates the wake bench reads
 DEVICE_RANGE_MV = 1950  # Vds and Vgs range of the 1.8 V models
 STARTUP_SPAN = 15e-9
 OUTPUT_SPAN = 2e-9
@@ -422,8 +425,8 @@ def designer_rows(figures):
     supply = [
         row("Supply current with en high, largest over the tune points",
             figures.supply_currents(), "mA", 2, TUNE),
-        row("Supply current with en low", figures.at_corners("tune", "supply_off_ma"),
-            "mA", 2, TUNE),
+        row("Supply current with en low, the 100 uA reference included",
+            figures.at_corners("tune", "supply_off_ma"), "mA", 2, TUNE),
         row("Supply power at vtune 0.7 V, whole IP", figures.at_corners("model", "power_mid_mw"),
             "mW", 2, WHOLE),
     ]
@@ -497,7 +500,9 @@ def designer_rows(figures):
             figures.at_corners("wake", "hold_ns"), "ns", 0, WAKE),
         row("20 ns en-low pulse while running: largest 50 ns window error after it",
             figures.at_corners("wake", "pulse_error_ppm"), "ppm", 0, WAKE),
-    ]
+    ] + [row(f"Wake: {label} off its operating point when ready rises",
+             figures.at_corners("wake", f"gate_{gate}_mv"), "mV", 2, WAKE)
+         for gate, label in GATES.items()]
     real_use = []
     for reference in REFERENCES:
         current = reference.removesuffix("u")
@@ -544,8 +549,9 @@ def stress_sentence(voltages):
     worst = {(name, corner): value for name, values in voltages.items()
              for corner, value in values.items()}
     (name, corner), value = largest(worst)
+    side = "inside" if value <= DEVICE_RANGE_MV else "beyond"
     return (f"The largest device voltage is {name} at {corner}, {number(value, 0)} mV, "
-            f"{number(DEVICE_RANGE_MV - value, 0)} mV inside the "
+            f"{number(abs(DEVICE_RANGE_MV - value), 0)} mV {side} the "
             f"{DEVICE_RANGE_MV / 1e3:g} V range of the 1.8 V models.")
 
 

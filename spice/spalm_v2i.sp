@@ -9,15 +9,14 @@ xrdeg1 nsrc vss vss sky130_fd_pr__res_high_po w=4 l=11 $ unit shared with the re
 xrdeg2 nsrc vss vss sky130_fd_pr__res_high_po w=4 l=11 $ unit shared with the replica
 xrdeg3 nsrc vss vss sky130_fd_pr__res_high_po w=4 l=11 $ unit shared with the replica
 xrdeg4 nsrc vss vss sky130_fd_pr__res_high_po w=4 l=11 $ unit shared with the replica
-* The capacitors put a zero near 55 MHz into the transconductance. Its lead
+* The capacitors put a zero near 70 MHz into the transconductance. Its lead
 * cancels most of the delay of the core's Miller tail mirror, whose pole falls
 * to about 60 MHz at the top of the tune range, and it grows with the native
 * current as that pole slows. 34 um sides keep each MIM within 40 um.
-xcdeg1 nsrc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ five give 11.6 pF
+xcdeg1 nsrc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ four give 9.3 pF
 xcdeg2 nsrc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xcdeg3 nsrc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xcdeg4 nsrc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-xcdeg5 nsrc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * COMMON-GATE OUTPUT
 xpcg itune ncg ifold ifold sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=160 ad=464 as=464 pd=3292.8 ps=3292.8 $ saturated above the Miller diode at 2.8 mA; narrower adds fold-node delay at 2.8 mA, wider adds gate and itune capacitance

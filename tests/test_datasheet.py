@@ -390,3 +390,12 @@ def test_figures_of_merit_use_each_corner():
     low, typical, high = corner_range(values)
     assert typical == pytest.approx(100 + 20 * math.log10(2500) - 10)
     assert (round(low, 1), round(high, 1)) == (157.0, 159.8)
+
+
+@pytest.mark.parametrize("vgd, expected", [
+    (1993.0, "Vgd at fast_hot, 1993 mV, 43 mV beyond the 1.95 V range"),
+    (1900.0, "Vds at tt, 1920 mV, 30 mV inside the 1.95 V range"),
+])
+def test_stress_sentence_on_either_side_of_the_range(vgd, expected):
+    voltages = {"Vds": {"tt": 1920.0, "fast_hot": 1700.0}, "Vgd": {"tt": 1500.0, "fast_hot": vgd}}
+    assert expected in datasheet.stress_sentence(voltages)

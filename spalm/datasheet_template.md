@@ -65,7 +65,7 @@ ${tank}
 
 ### Supply and device voltages
 
-The supply current with en high is the largest supply power over the tune points divided by the corner's vdd. The device voltages are the largest over every core and buffer device and every tune point.
+The supply current with en high is the largest supply power over the tune points divided by the corner's vdd, the 100 uA reference included. The device voltages are the largest over every core and buffer device, every tune point and the en and pd edges of the tune bench's edge run, leaving out a device that only vdd itself lies across (an off switch, a gate at a rail) but counting any ringing past the rails.
 
 ${supply}
 
@@ -83,7 +83,7 @@ ${modes}
 
 ### Power-up and wake
 
-Inside, the oscillation runs on en and an internal ready. ready comes from an RC timer that pdb charges, so it rises a fixed delay after pd falls or after the supply comes up, and it falls at once with pd. While the oscillation is not running, and for a hold after it starts, switches across every filter resistor of 100 kohm or more are closed, so each filtered gate settles through its diode in microseconds; en falling or pd rising closes them again at once. A supply ramp of up to 10 us with pd low and en high therefore ends in a settled start without any sequencing, and so does any order of pd and en edges. The power-up run ramps vdd and the reference from zero in 10 us with pd low and en tied high. Every frequency error is against a run held enabled from the start at vtune 0.7 V.
+Inside, the oscillation runs on en and an internal ready. ready comes from an RC timer that pdb charges, so it rises a fixed delay after pd falls or after the supply comes up, and it falls at once with pd. While the oscillation is not running, and for a hold after it starts, switches across every filter resistor of 100 kohm or more are closed, so each filtered gate settles through its diode in microseconds; en falling or pd rising closes them again at once. A supply ramp of up to 10 us with pd low and en high therefore ends in a settled start without any sequencing, and so does any order of pd and en edges. The power-up run ramps vdd and the reference from zero in 10 us with pd low and en tied high. Every frequency error is against the en-high reference at vtune 0.7 V, which is the enable-step run from 120 to 170 ns after en rises, while the fast-settle switches still hold every filtered gate on its diode, where the gates settle after any time.
 
 ${wake}
 
@@ -101,7 +101,7 @@ ${flatness}
 
 ### Mismatch
 
-The startup bench runs ${samples} fixed-seed mismatch samples at tt. The frequency is that of each sample's reference run, enabled from the start.
+The startup bench runs ${samples} fixed-seed mismatch samples at tt. The frequency is that of each sample's reference run, enabled from the start, at the bench's 5 ps step, which reads every frequency about 420 ppm below the tune bench's 2 ps runs.
 
 ${mismatch}
 
