@@ -342,6 +342,31 @@ Tuning gain not flat with only the filter removed
   first 13.5 pF, tuned with an ideal capacitor, gave 2.14% with the kit's
   MIM at its high corner, so it became 11.6 pF.
 
+Flatness taken from the bench's source
+  The flatness bench first took the tuning gain from the bench's vtune
+  source, so the 1 kohm source into the pin's 0.8 pF (about 0.9% at 2 MHz)
+  was part of it, and the V2I's 11.6 pF of capacitive degeneration had been
+  set to cancel that delay together with the Miller mirror's. Taken from
+  the pin, as the row describes it, the error read 2.28% at slow_cold and
+  vtune 1.1 V (extracted core). Fix: the gain is taken from the pin, and
+  the degeneration cut to 9.3 pF, which gives 0.97, 1.65 and 1.02% at tt,
+  slow_cold and fast_hot; 7.0 pF gave 1.36, 1.91 and 1.40%.
+
+Flatness at the low-supply, hot crossings
+  At the crossings the tuning gain's error to 2 MHz reads 2.71% at ff,
+  1.62 V, 105 C (vtune 1.1 V), 3.28% at the same crossing with res and cap
+  high (1.1 V) and 2.64% at ss, 1.62 V, -40 C with res and cap low (1.2 V),
+  against the 2% that the CI corners meet. The fold node carries more of
+  the gain where the native stack has the least margin, and the level
+  shift's pole is then too slow. Attempts, each on the extracted core:
+  7.0, 9.3 and 11.6 pF of degeneration, which leave all three at 2.4 to
+  3.3%; the level shift at twice its current (200 uA), which gave 1.89,
+  2.46 and 2.43% but lowered the fold node, so that v2i_saturation fell to
+  5 mV at ss, 1.62 V, 105 C, below zero at ff, 1.62 V, 105 C, and to
+  32 mV at fast_hot; and the followers doubled with it to hold the fold
+  node, which brought the error back to 2.70, 3.30 and 2.53%. The misses
+  stand in signoff/pending with these figures.
+
 Real-use band
 -------------
 
