@@ -10,7 +10,10 @@ waveforms, and ten more cases came from that (LR-1 to LR-10). This note keeps
 each case with its severity, the fix taken and the run or test that covers
 it. "Covered now" means the named run or test exists and was run at the state
 of this note, and the README names the CI run whose figures are quoted. No
-case waits for a part that is not built.
+case waits for a part that is not built. The IP that met every binding row
+was then reviewed as built (BR-1 to BR-7), and the plan for its power-down,
+settling and real-use work was read by hand before that work began (MR-1 to
+MR-5).
 
 Review of the plan
 ------------------
@@ -261,7 +264,9 @@ integrator meets next.
        capacitance or a reference 20% high used up.
      - a real coil misses a binding row
      - A coil model that carries a drawn coil's capacitance, the margins
-       bench, and the tune path and tank coil chosen for it (MR-2).
+       bench, and the tank coil cut from 9.2 to 8.75 nH with that
+       capacitance, the reference, the mismatch and the crossings budgeted
+       together (MR-2).
      - The margins bench's rows real_band_low and real_band_high at every
        corner with the reference at 90 and 110 uA, and the stretch rows at
        80 and 120 uA.
@@ -339,7 +344,15 @@ work by hand before it started. Its five cases changed the plan.
        locked rows together, because the band top rested on ifold less the
        native's current.
      - no single coil holds both
-     - See BR-2.
+     - Both levers were tried. A tune path that ignores the reference gains
+       at most about 0.8% at the fast_hot top, because the tank amplitude
+       follows the cross-coupled tail and moves the top even with itune
+       held, and a replica gate that moved less with the reference broke
+       the flatness and v2i_saturation rows. With the core's series switch
+       lowering the band by 0.3 to 0.5%, the coil alone then fits: 8.75 nH
+       leaves about 0.8% at the fast_hot top with 110 uA and at the
+       bottoms of the stretch band and of the tightest crossing
+       (doc/failure_log.rst, "Real-use band").
      - The margins bench's rows, the tune bench at every corner and the
        crossings.
    * - MR-3
@@ -356,8 +369,9 @@ work by hand before it started. Its five cases changed the plan.
      - 2% flatness to 10 MHz was out of reach with the follower's own pole.
      - the row could not be met as written
      - Flatness judged from 100 Hz to 2 MHz as the complex difference,
-       with the -3 dB point printed.
-     - The flatness bench at every corner.
+       with the -3 dB point printed, taken from the vtune pin.
+     - The flatness bench at every corner. At three crossings the error is
+       2.6 to 3.3%, which stands in signoff/pending.
    * - MR-5
      - Readiness judged as a node reaching a share of its value could pass
        a broken design.
