@@ -235,7 +235,10 @@ Review of the built IP
 
 The IP that met every binding row on the extracted core was read as at a
 design review, with short runs beside CI. Its seven cases are what an
-integrator meets next.
+integrator meets next. Every row and bench named under "Covered by" below
+and in the next section was run in the CI run of commit 8125bbe, whose
+figures the README quotes, and the crossings at commit 8331986, whose
+circuits and benches are the same.
 
 .. list-table::
    :header-rows: 1
@@ -350,8 +353,10 @@ work by hand before it started. Its five cases changed the plan.
        held, and a replica gate that moved less with the reference broke
        the flatness and v2i_saturation rows. With the core's series switch
        lowering the band by 0.3 to 0.5%, the coil alone then fits: 8.75 nH
-       leaves about 0.8% at the fast_hot top with 110 uA and at the
-       bottoms of the stretch band and of the tightest crossing
+       leaves 0.9% at the fast_hot top with 110 uA (2.573 GHz), 1.4% at
+       the stretch band's bottom at fast_hot (2.366 GHz) and 1.4% at the
+       bottom of the tightest crossing (2.416 GHz against 2.45), where the
+       stretch band's bottom is missed and stands in signoff/pending
        (doc/failure_log.rst, "Real-use band").
      - The margins bench's rows, the tune bench at every corner and the
        crossings.
