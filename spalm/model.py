@@ -292,6 +292,16 @@ wrdata output.dat zre zim
 .end
 """
 
+# the model at a tune voltage into the 100 ohm receiver, for the model's decks
+MODEL_INSTANCE = """\
+vtune tunesrc 0 dc {vtune}
+rtune tunesrc vtune 1k
+nspalm vdd 0 ibias en pd vtune outp outn spalm_model
+rloadp outp 0 50
+rloadn outn 0 50
+.model spalm_model spalm
+{parameters}"""
+
 MODEL = """\
 model: Verilog-A model at mid-band
 .include {header}
@@ -302,13 +312,7 @@ ven ensrc 0 pulse(0 {{vdd}} {release} 50p 50p 1 2)
 ren ensrc en 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-vtune tunesrc 0 dc {vtune}
-rtune tunesrc vtune 1k
-nspalm vdd 0 ibias en pd vtune outp outn spalm_model
-rloadp outp 0 50
-rloadn outn 0 50
-.model spalm_model spalm
-{parameters}
+{instance}
 
 .control
 {save_settings}
@@ -456,13 +460,7 @@ ven ensrc 0 {{vdd}}
 ren ensrc en 1k
 vpd pdsrc 0 pulse({{vdd}} 0 {pd_fall} 100p 100p 1 2)
 rpd pdsrc pd 1k
-vtune tunesrc 0 dc {vtune}
-rtune tunesrc vtune 1k
-nspalm vdd 0 ibias en pd vtune outp outn spalm_model
-rloadp outp 0 50
-rloadn outn 0 50
-.model spalm_model spalm
-{parameters}
+{instance}
 
 .control
 {save_settings}
@@ -791,9 +789,10 @@ def main():
 
         parameters = model_parameters(transfer, points, itune_fit, r_out, c_out, capacitance,
                                       modes)
+        instance = MODEL_INSTANCE.format(vtune=VTUNE, parameters=model_card(parameters))
         run(folder, "model.sp", MODEL.format(
-            header=header, save_settings=SAVE_SETTINGS, release=RELEASE, vtune=VTUNE,
-            stop=STOP, parameters=model_card(parameters)))
+            header=header, save_settings=SAVE_SETTINGS, release=RELEASE, stop=STOP,
+            instance=instance))
         model_data = read_waveform(folder / "model.dat", ("out", "idd"))
         model_end = window(model_data, SETTLE)
         f_model, _ = measure.settled_frequency(model_end["time"], model_end["out"], MAX_DRIFT)
@@ -802,9 +801,8 @@ def main():
                               END_SHARE * v_model)
         gain = tuning_gain(parameters, VTUNE)
         run(folder, "model_wake.sp", MODEL_WAKE.format(
-            header=header, save_settings=SAVE_SETTINGS, pd_fall=PD_FALL, vtune=VTUNE,
-            stop=PD_FALL + parameters["t_ready"] + MODEL_WAKE_TAIL,
-            parameters=model_card(parameters)))
+            header=header, save_settings=SAVE_SETTINGS, pd_fall=PD_FALL,
+            stop=PD_FALL + parameters["t_ready"] + MODEL_WAKE_TAIL, instance=instance))
         model_wake = read_waveform(folder / "model_wake.dat", ("out", "idd", "pd"))
         before = window(model_wake, 0.5 * PD_FALL, PD_FALL)
         model_idd_pd = measure.time_average(before["time"], before["idd"])
