@@ -237,8 +237,9 @@ The IP that met every binding row on the extracted core was read as at a
 design review, with short runs beside CI. Its seven cases are what an
 integrator meets next. Every row and bench named under "Covered by" below
 and in the next section was run in the CI run of commit 8125bbe, whose
-figures the README quotes, and the crossings at commit 8331986, whose
-circuits and benches are the same.
+figures the README quotes, except the buffer bench, which no row uses and
+which ran only at the crossings. The crossings ran at commit 8331986,
+whose circuits and benches are those of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +281,8 @@ circuits and benches are the same.
      - A 33x tail and 263 ohm loads, so more of the signal current reaches
        the load.
      - The margins bench's row real_buffer_swing at every corner, and the
-       buffer bench's cases at 80, 90 and 100 uA with and without the pad.
+       buffer bench's cases at 80, 90 and 100 uA with and without the pad,
+       run at the crossings.
    * - BR-4
      - The tuning gain stepped by about 10% near 5 kHz at the band top,
        because the fold-node bias followed vtune through a 1.9 Mohm filter.

@@ -19,7 +19,7 @@ Spalm is a 2.5 GHz LC voltage-controlled oscillator for SKY130, the clock source
 |---|---|---|
 | spalm | spice/spalm.sp | top level: the blocks, both coils (8.75 nH tank, 9 nH Miller, Q 10, with a drawn coil's capacitance as parameters for the real-use bench), route estimates outside the core, wiring estimates for the blocks not drawn |
 | spalm_ready | spice/spalm_ready.sp | pd buffers pdi and pdb, the ready delay (2 Mohm res_high_po into 1.8 pF MIM from pdb, a Schmitt trigger near 0.8 vdd), run = en and ready and pd low (one NAND3 and the run and runb drivers), the fast-settle hold (250 kohm into 0.45 pF), re-armed at once by en falling or pd rising |
-| spalm_core | spice/spalm_core.sp, drawn by layout/spalm_core.py | cross-coupled nfet_01v8 pair, its 3.5 mA tail with a filtered gate and degeneration, a series switch between the pair and its tail, an lvt nfet from vdd that carries the tail current in standby, and a native fast-settle switch across the tail gate's filter, Miller pair with Cc, Cf and res_high_po loads, a 43 ohm resistor to the Miller coil's centre tap, a degenerated lvt 4:5 Miller tail mirror from itune with a run switch |
+| spalm_core | spice/spalm_core.sp, drawn by layout/spalm_core.py | cross-coupled nfet_01v8 pair, its 3.5 mA tail with a filtered gate and degeneration, a series switch between the pair and its tail, an lvt nfet from vdd that carries the tail current in standby, a native fast-settle switch across the tail gate's filter, a Miller pair with Cc, Cf and res_high_po loads, a 43 ohm resistor to the Miller coil's centre tap, a degenerated lvt 4:5 Miller tail mirror from itune with a run switch |
 | spalm_v2i | spice/spalm_v2i.sp | degenerated stack of two nfet_03v3_nvt with a capacitive degeneration, folded into ifold, pfet_01v8_lvt common-gate output to itune, an unfiltered fold-node bias that follows vtune with a filtered floor, a series pd switch in every path from vdd, the native's included |
 | spalm_buffer | spice/spalm_buffer.sp | degenerated nfet_01v8 pair, res_high_po loads, 3 mA tail with a filtered mirror gate and its fast-settle switches, run switch, 5 pF MIM output coupling |
 | spalm_bias | spice/spalm_bias.sp | ibias diode, PMOS turn-around to itail and ibuf, ifold from a replica of the transconductor, vbm from a replica of the Miller device, pd switches that put every mirror gate and vbm at its off rail, fast-settle switches across the filters, and a slew detector that speeds the ifold gate's settling |
@@ -87,7 +87,7 @@ These hold the specification's limits in the IP's other modes and in real use. N
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | v2i_monotonic, smallest itune fall per 0.1 V (uA) | at least 10 | 212.9 | 187.4 | 236.3 | met |
-| v2i_headroom, smallest native current at vtune 1.2 V (uA) | at least 20 | 325.1 | 204.0 | 476.1 | met |
+| v2i_headroom, smallest itune, ifold less the native's current (uA) | at least 20 | 325.1 | 204.0 | 476.1 | met |
 | v2i_saturation, smallest fold-device margin (mV) | at least 25 | 94.8 | 90.8 | 78.4 | met |
 | pd_current_tt, power-down current at tt (uA) | at most 1 at tt | 0.0083 | | | met |
 | pd_current, power-down current (uA) | at most 20 | 0.0083 | 0.0001 | 6.4721 | met |
@@ -106,6 +106,8 @@ These hold the specification's limits in the IP's other modes and in real use. N
 | real_buffer_swing, reference 110 uA (mV) | at least 100 | 143.2 | 132.3 | 151.3 | met |
 
 The v2i rows are on the schematic of spalm_bias and spalm_v2i (v2i bench), the power-down rows on a transient of the whole IP (modes bench), the wake rows on the wake bench against a run held enabled at vtune 0.7 V, and the flatness row on an AC run of the tune path from the vtune pin to the Miller tail current (flatness bench), with the fast-settle switches open. The margins bench runs the band-end tune points with 15 fF across each coil half, 40 fF from each coil end to vss and 0.5 pF on each output beside its 50 ohm.
+
+The planted faults, each a patch that signoff's faults check applies to a copy of the project, are caught in the same run: a V2I degeneration drawn 1 um long fails v2i_monotonic (0.00 uA at slow_cold), the gate of the power-down switch of the V2I's native followers wired to vss instead of pd leaves the followers drawing current and fails pd_current (212 uA at fast_hot), the fold device's gate wired to the replica's unfiltered diode node fails phase_noise (-98.5 dBc/Hz at tt), and a layout script whose cross-coupling strap misses the gate bars fails lvs in signoff/spalm_core.toml.
 
 With the reference at 80 and 120 uA, the same bench's figures are stated and judged by the stretch rows real_band_low_wide, real_band_high_wide and real_buffer_swing_wide, which gate nothing:
 
