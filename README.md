@@ -247,7 +247,7 @@ make check    # installs, then the pytest cases and the whole sign-off run of bo
 
 The tools needed are ngspice 45, the SKY130A kit under $PDK_ROOT, Magic and netgen, OpenVAF, Python 3.11 with numpy, pytest, matplotlib and the klayout module (installed by `make setup`; $PYTHON_EXE is used for the layout where it is set), GNU make and patch (installed by .ci/run), and `signoff`, the project's sign-off command. The specification names numpy and scipy for the measurements; the code needs numpy only, so scipy is not installed.
 
-Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 8125bbe ends in SIGNOFF PASS for signoff/spalm.toml and for signoff/spalm_core.toml.
+Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 8125bbe ends in SIGNOFF PASS for signoff/spalm.toml and for signoff/spalm_core.toml. The CI run of commit 05594cf, whose model bench writes the same decks from one shared fragment, printed the same figures on every row, ended in SIGNOFF PASS for both, and took 1310 s for `make check`.
 
 ## Documents
 
