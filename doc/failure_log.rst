@@ -402,11 +402,12 @@ Tank coil for the real-use rows
   -40 C crossing with low resistors and capacitors. The coil works from
   about 8.62 to 8.87 nH. A scratch bench that swapped the coil by matching
   "l=9.2n" ran every later value at 9.0 nH once spalm.sp had changed, which
-  the identical figures gave away. In the CI run of commit 8125bbe the
-  fast_hot top with 110 uA is 2.573 GHz (0.9% over 2.55) and the fast_hot
-  bottom 2.366 GHz (1.4% under 2.40), and in the crossings at commit 8331986
-  the bottom at that crossing is 2.416 GHz (1.4% under 2.45), which misses
-  the stretch band's 2.40 GHz there.
+  the identical figures gave away. In the CI run of commit 8125bbe
+  (extracted core, margins and tune benches) the fast_hot top with 110 uA
+  is 2.573 GHz (0.9% over 2.55) and the fast_hot bottom 2.366 GHz (1.4%
+  under 2.40), and in the crossings at commit 8331986 (extracted core) the
+  bottom at that crossing is 2.416 GHz (1.4% under 2.45), which misses the
+  stretch band's 2.40 GHz there.
 
 Behavioural model
 -----------------

@@ -37,7 +37,7 @@ The port order of spalm is vdd vss ibias en pd vtune outp outn tp tn, and the mo
 | ibias | 100 uA reference, sunk. It may stay on in power-down; its own current is not counted there. |
 | en | high lets the oscillation run once ready is high. Low stops the oscillation only (standby): the bias, the V2I and the filtered gates stay on, with their fast-settle switches closed, so the oscillator starts within about 3 ns of en rising. |
 | pd | high for power-down: every current of the IP off, vbm and every mirror gate at its off rail. ready rises a fixed delay (about 6 us at tt) after pd falls or the supply comes up, and falls at once with pd. |
-| vtune | 0.2 to 1.2 V, frequency rises with vtune. 0.80 pF at tt, the native gates of the V2I, from the model bench's transfer run. |
+| vtune | 0.2 to 1.2 V, frequency rises with vtune. 0.80 pF at tt, the native gates of the V2I: the model's c_tune, fitted from the model bench's transfer run of the IP with the extracted core, in the CI run below. |
 | outp, outn | AC-coupled differential output for a 100 ohm load |
 | tp, tn | tank nodes, brought out for the start-up bench's kick and left open in use |
 
@@ -51,7 +51,7 @@ en and pd are CMOS inputs referred to vdd and vss.
 | low | low | standby | bias, V2I and filtered gates, fast-settle switches closed | 7.34 / 6.65 / 8.12 mA | en high: 90% of the tank amplitude after 2.08 / 2.28 / 2.14 ns |
 | low | high | run | everything | 25.64 / 21.10 / 30.84 mW, the largest over the tune points | en low: the tank below 5% of its amplitude after 1.23 / 1.41 / 1.40 ns |
 
-The power-down current is from a transient of the modes bench, and the times are from the wake and startup benches, in the CI run below.
+The power-down current is from a transient of the modes bench, the standby current from the modes bench, the run power from the tune bench, and the times from the wake and startup benches, all with the extracted core, in the CI run below.
 
 ### Power-up and wake
 
@@ -124,7 +124,7 @@ Two of these miss their stretch limit: the band top at fast_hot with the referen
 
 ### Stated figures of the wake bench
 
-Judged by no row, from the same run:
+Judged by no row, from the same run's wake bench, extracted core:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -196,7 +196,7 @@ The model has no noise, continues along the end slope outside 0.2 to 1.2 V, and 
 
 ### Tune path
 
-The DC sweep of spalm_bias and spalm_v2i (`make v2i-sweep`, the same run's v2i bench, schematic) and the AC run of the flatness bench:
+The DC sweep of spalm_bias and spalm_v2i (`make v2i-sweep`, the same run's v2i bench, schematic) and the AC run of the flatness bench (the same run, extracted core, whose Miller tail mirror it includes):
 
 | Corner | itune at 0.2 V (uA) | itune at 1.2 V (uA) | smallest fall per 0.1 V (uA) | ifold (uA) | smallest saturation margin (mV) | itune noise at 1 MHz (pA/rtHz) | gain error to 2 MHz at 0.2 / 0.7 / 1.1 / 1.2 V (%) | -3 dB at 1.2 V (MHz) |
 |---|---|---|---|---|---|---|---|---|
