@@ -355,11 +355,12 @@ work by hand before it started. Its five cases changed the plan.
        held, and a replica gate that moved less with the reference broke
        the flatness and v2i_saturation rows. With the core's series switch
        lowering the band by 0.3 to 0.5%, the coil alone then fits: on the
-       extracted core, 8.75 nH leaves 0.9% at the fast_hot top with 110 uA (2.573 GHz), 1.4% at
-       the stretch band's bottom at fast_hot (2.366 GHz) and 1.4% at the
-       bottom of the tightest crossing (2.416 GHz against 2.45), where the
-       stretch band's bottom is missed and stands in signoff/pending
-       (doc/failure_log.rst, "Real-use band").
+       extracted core, 8.75 nH leaves 0.9% at the fast_hot top with 110 uA
+       (2.573 GHz), 1.4% at the stretch band's bottom at fast_hot
+       (2.366 GHz) and 1.4% at the bottom of the tightest crossing
+       (2.416 GHz against 2.45), where the stretch band's bottom is missed
+       and stands in signoff/pending (doc/failure_log.rst, "Real-use
+       band").
      - The margins bench's rows, the tune bench at every corner and the
        crossings.
    * - MR-3

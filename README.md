@@ -232,7 +232,7 @@ Every crossing meets the band, tune-sign, buffer-swing and start-up limits and t
 
 ## Open items
 
-signoff/pending, which CI prints, holds no binding row and no row of the project's own at the CI corners. It lists the tune path's flatness at three crossings (above), which three recorded attempts in doc/failure_log.rst did not bring under 2% without breaking v2i_saturation there. The stretch rows that the run misses are printed among signoff's notes: phase_noise_stretch (-106.9 dBc/Hz against -110), and of the real-use figures with the reference at 80 and 120 uA, real_band_high_wide (2.535 GHz at fast_hot with 120 uA, against 2.55) and real_buffer_swing_wide (97.7 mV at slow_cold with 80 uA, against 100). signoff/pending also lists the stretch band's bottom at one crossing (above). The rest of the IP is not drawn yet: spalm_v2i, spalm_bias, spalm_buffer and spalm_ready are schematics with wiring estimates.
+signoff/pending, which CI prints, holds no binding row and no row of the project's own at the CI corners. It lists two misses at the crossings (above): the tune path's flatness at three of them, which three recorded attempts in doc/failure_log.rst did not bring under 2% without breaking v2i_saturation there, and the stretch band's bottom at one. The three stretch rows that the CI run misses (phase_noise_stretch, real_band_high_wide and real_buffer_swing_wide, with their figures above) are printed among signoff's notes and gate nothing. The rest of the IP is not drawn yet: spalm_v2i, spalm_bias, spalm_buffer and spalm_ready are schematics with wiring estimates.
 
 ## Running it
 
@@ -247,7 +247,7 @@ make check    # installs, then the pytest cases and the whole sign-off run of bo
 
 The tools needed are ngspice 45, the SKY130A kit under $PDK_ROOT, Magic and netgen, OpenVAF, Python 3.11 with numpy, pytest, matplotlib and the klayout module (installed by `make setup`; $PYTHON_EXE is used for the layout where it is set), GNU make and patch (installed by .ci/run), and `signoff`, the project's sign-off command. The specification names numpy and scipy for the measurements; the code needs numpy only, so scipy is not installed.
 
-Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 8125bbe ends in SIGNOFF PASS for signoff/spalm.toml and for signoff/spalm_core.toml. The CI run of commit 05594cf, whose model bench writes the same decks from one shared fragment, printed the same figures on every row, ended in SIGNOFF PASS for both, and took 1310 s for `make check`.
+Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 8125bbe ends in SIGNOFF PASS for signoff/spalm.toml and for signoff/spalm_core.toml. A later CI run, of commit ae445ba on a clean clone with an empty HOME, whose circuits and benches are those of 8125bbe and whose model bench writes the same decks from one shared fragment, printed the same figure on every row, ended in SIGNOFF PASS for both, and took 1279 s for `make check`.
 
 ## Documents
 
