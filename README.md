@@ -156,7 +156,7 @@ Over the tune points alone the largest Vds is the Miller pair's (xm3) and the la
 
 In the same run's 20 mismatch samples at tt, the mid-band frequency of each sample's reference run (startup bench) lies between 2.4838 and 2.4934 GHz, with a standard deviation of 3.0 MHz, and t90 between 1.89 and 2.30 ns. The startup bench's 5 ps step reads every frequency about 420 ppm below the tune bench's 2 ps runs.
 
-The bias currents at vtune = 0.7 V, from the operating point of the same run's tune bench (en high), in uA:
+The bias currents at vtune = 0.7 V, from the operating point of the same run's tune bench (en high, extracted core), in uA:
 
 | Corner | itail | ibuf | ifold | itune | cross-coupled tail | Miller tail | buffer tail |
 |---|---|---|---|---|---|---|---|
@@ -184,7 +184,7 @@ At tt the tank's noise factor from .noise is 8.6, and the model's tuning gain is
 
 ### Behavioural model
 
-model/spalm.va is a Verilog-A model with the IP's pins but the tank nodes, compiled by OpenVAF (`make model`) and loaded by every simulation of signoff/spalm.toml. It integrates the phase with ddt on an internal node and drives a differential sine through the buffer's output impedance. Its tuning curve is the V2I's cubic itune(vtune) followed by 1/f^2 as a cubic in sqrt(itune). en and an internal ready gate its swing with the measured start-up time; ready comes from a timer that fills while pd is low and rises t_ready after pd falls, and vdd draws the run, standby and power-down currents. The model bench fits it at each corner from runs of its own at that corner, none of them at vtune = 0.7 V: a DC sweep of vtune through the IP, the core and buffer fed with bench currents at four tune currents, an AC run of the buffer, and a power-down run and a wake with en low of the whole IP. It then runs the model and the whole IP at vtune = 0.7 V:
+model/spalm.va is a Verilog-A model with the IP's pins but the tank nodes, compiled by OpenVAF (`make model`) and loaded by every simulation of signoff/spalm.toml. It integrates the phase with ddt on an internal node and drives a differential sine through the buffer's output impedance. Its tuning curve is the V2I's cubic itune(vtune) followed by 1/f^2 as a cubic in sqrt(itune). en and an internal ready gate its swing with the measured start-up time; ready comes from a timer that fills while pd is low and rises t_ready after pd falls, and vdd draws the run, standby and power-down currents. The model bench fits it at each corner from runs of its own at that corner, none of them at vtune = 0.7 V: a DC sweep of vtune through the IP, the core and buffer fed with bench currents at four tune currents, an AC run of the buffer, and a power-down run and a wake with en low of the whole IP. It then runs the model and the whole IP, with the extracted core, at vtune = 0.7 V, in the same run:
 
 | Corner | whole IP (GHz) | model (GHz) | error (%) | model's gain (MHz/V) | pd falling to ready, model (us) | power-down current, model (uA) |
 |---|---|---|---|---|---|---|
