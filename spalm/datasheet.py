@@ -21,7 +21,7 @@ LOGS = {"tune": "post.log", "startup": "post.log", "v2i": "post.log", "core": "p
 TYPICAL = "tt"
 VTUNE = tuple(round(0.1 * step, 1) for step in range(2, 13))
 OFFSETS = {"10khz": 1e4, "100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
-TERMS = {"core": "core, Leeson with the loaded Q", "tune": "tune path",
+TERMS = {"core": "core, Leeson with the loaded Q at the carrier", "tune": "tune path",
          "xcp_tail": "cross-coupled tail", "buffer_tail": "buffer tail",
          "gate_bias": "Miller gate bias"}
 REFERENCES = ("80u", "90u", "110u", "120u")     # the margins bench's ibias points
@@ -415,8 +415,10 @@ def designer_rows(figures):
             "MHz", 1, STARTUP),
     ]
     tank = [
-        row("Loaded Q at vtune 0.2 V", figures.at_corners("tune", "loaded_q_02"), "", 2, TUNE),
-        row("Loaded Q at vtune 1.2 V", figures.at_corners("tune", "loaded_q_12"), "", 2, TUNE),
+        row("Loaded Q at the small-signal resonance, vtune 0.2 V",
+            figures.at_corners("tune", "loaded_q_02"), "", 2, TUNE),
+        row("Loaded Q at the small-signal resonance, vtune 1.2 V",
+            figures.at_corners("tune", "loaded_q_12"), "", 2, TUNE),
         row("Tank swing at vtune 0.7 V, peak differential",
             figures.at_corners("tune", "tank_mv_07"), "mV", 0, TUNE),
         row("Output swing at vtune 0.7 V, peak differential into 100 ohm",

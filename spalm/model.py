@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from spalm import fit, measure, phase_noise
-from spalm.tank import loaded_q_and_loop_gain, pair_conductance
+from spalm.tank import pair_conductance, tank_at_carrier
 from spalm.waveform import WaveformError, read_values, read_waveform, window
 
 TOP = Path(__file__).resolve().parent.parent / "spice" / "spalm.sp"
@@ -36,6 +36,8 @@ MODEL_WAKE_TAIL = 50e-9  # the model's wake run goes on this long past the fitte
 IBIAS = 100e-6
 LOAD = 50               # ohm, each side of the receiver
 BENCH = ("rref", "rtune", "rloadp", "rloadn")
+OPERATING_VALUES = ("offset", "buffer_tail", "settle", "itail", "itune", "ibuf", "vbm",
+                    "xcp_tail", "miller_tail", "coil_r", "coil_l")
 DETACHED = ("spalm_bias", "spalm_v2i", "spalm_v2i_wires")
 BUFFER = ("spalm_buffer", "spalm_buffer_wires")
 PROBES = {
@@ -353,6 +355,7 @@ let offset = v(tp) - v(tn)
 let xcp_tail = i(vsense_tank)
 let miller_tail = i(vsense_miller)
 let coil_r = @r.xtank.ra[resistance] + @r.xtank.rb[resistance]
+let coil_l = @l.xtank.la[inductance] + @l.xtank.lb[inductance]
 let buffer_tail = i(vsense_buffer)
 let settle = v(settle)
 echo "offset $&offset" > operating.txt
@@ -365,6 +368,7 @@ echo "vbm $&vbm" >> operating.txt
 echo "xcp_tail $&xcp_tail" >> operating.txt
 echo "miller_tail $&miller_tail" >> operating.txt
 echo "coil_r $&coil_r" >> operating.txt
+echo "coil_l $&coil_l" >> operating.txt
 destroy all
 
 * LIMIT CYCLE
@@ -823,7 +827,7 @@ def main():
             instances="\n".join(probed), first_offset=OFFSETS[0], last_offset=OFFSETS[-1],
             noise_runs=noise_runs, pushing=pushing))
 
-        operating = read_values(folder / "operating.txt")
+        operating = read_values(folder / "operating.txt", OPERATING_VALUES)
         if abs(operating["offset"]) > 1e-3:
             raise ModelError(
                 f"the operating point is latched ({operating['offset']:.3g} V across the tank)")
@@ -838,9 +842,8 @@ def main():
         low = read_values(folder / "low.txt", ("y_low",))
         admittance = read_waveform(folder / "admittance.dat", ("yre", "yim"), scale="frequency")
         g_pair = pair_conductance(low["y_low"], operating["coil_r"])
-        tank = loaded_q_and_loop_gain(admittance["frequency"], admittance["yre"],
-                                      admittance["yim"], g_pair, near=carrier)
-        tank["loss"] = g_pair / tank["loop_gain"]
+        tank = tank_at_carrier(admittance["frequency"], admittance["yre"], admittance["yim"],
+                               g_pair, operating["coil_l"], carrier)
 
         plain = instance_lines(instances, ports)
         run(folder, "tank_noise.sp", TANK_NOISE.format(
@@ -942,7 +945,9 @@ def main():
     print("model: the parameters are in model.sp, from the V2I run, the core at "
           f"{len(points)} tune currents and the buffer run at this corner")
     print("model: pn_*_dbc_hz are estimates from .noise at the operating point, not a "
-          "periodic noise analysis: Leeson with the loaded Q for the tank, and the tune path, "
+          "periodic noise analysis: Leeson with the loaded Q at the carrier, from the "
+          "capacitance that resonates the tank coil there and the loss at the small-signal "
+          "resonance, and the tune path, "
           "cross-coupled tail, buffer tail and Miller gate bias each as narrow-band FM, the "
           "tune path through the model's own tuning gain; the noise runs see the fast-settle "
           "switches open")

@@ -75,6 +75,29 @@ def loaded_q_and_loop_gain(frequency, conductance, susceptance, g_pair, near=Non
     }
 
 
+def tank_at_carrier(frequency, conductance, susceptance, g_pair, inductance, carrier):
+    """Loss, loop gain and loaded Q of the tank at the oscillation frequency.
+
+    Loss and loop gain are read at the small-signal resonance nearest the
+    carrier. The limiting Miller pair runs the oscillator well above that
+    resonance, so the capacitance is the one that resonates the tank coil at
+    the carrier, and Q = omega0 C / G = 1 / (omega0 L G)."""
+    inductance = check_scalar(inductance, "tank coil inductance", above=0.0)
+    carrier = check_scalar(carrier, "carrier frequency", above=0.0)
+    small_signal = loaded_q_and_loop_gain(frequency, conductance, susceptance, g_pair,
+                                          near=carrier)
+    loss = g_pair / small_signal["loop_gain"]
+    omega = 2 * np.pi * carrier
+    capacitance = 1 / (omega ** 2 * inductance)
+    return {
+        "f_small_signal": small_signal["f0"],
+        "loss": loss,
+        "loop_gain": small_signal["loop_gain"],
+        "capacitance": capacitance,
+        "q": omega * capacitance / loss,
+    }
+
+
 # MILLER DEVICE
 
 def miller_vds_at_peak(t, gate, drain, source):

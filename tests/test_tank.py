@@ -4,7 +4,7 @@ import pytest
 from spalm import measure, tank
 from spalm.measure import MeasureError
 from spalm.tank import (largest_differences, loaded_q_and_loop_gain, miller_vds_at_peak,
-                        pair_conductance, resonance, tail_headroom)
+                        pair_conductance, resonance, tail_headroom, tank_at_carrier)
 
 COIL_R = 13.82          # ohm, 8.8 nH at Q 10 and 2.5 GHz
 
@@ -119,6 +119,51 @@ def test_small_signal_input_checks():
         loaded_q_and_loop_gain(frequency, np.zeros(11), np.linspace(-1, 1, 11), -1e-3)
     with pytest.raises(MeasureError, match="g_pair is 0, it must be above 0"):
         loaded_q_and_loop_gain(frequency, np.zeros(11), np.linspace(-1, 1, 11), 0.0)
+
+
+# TANK AT THE CARRIER
+
+def detuned_tank(f_small_signal, inductance=8.75e-9, g_loss=2e-3, g_pair=5e-3):
+    frequency = np.linspace(1.5e9, 4.5e9, 601)
+    capacitance = 1 / ((2 * np.pi * f_small_signal) ** 2 * inductance)
+    return frequency, *tank_admittance(frequency, g_loss, capacitance, inductance, g_pair)
+
+
+@pytest.mark.parametrize("carrier, q", [
+    # 1 / (2 pi f0 x 8.75 nH x 2 mS)
+    (2.488e9, 3.6554),
+    (1.800e9, 5.0525),
+])
+def test_tank_at_carrier_above_and_below_the_small_signal_resonance(carrier, q):
+    frequency, yre, yim = detuned_tank(2.03e9)
+    result = tank_at_carrier(frequency, yre, yim, 5e-3, 8.75e-9, carrier)
+    assert result["f_small_signal"] == pytest.approx(2.03e9, rel=1e-3)
+    assert result["loss"] == pytest.approx(2e-3, rel=1e-6)
+    assert result["loop_gain"] == pytest.approx(2.5, rel=1e-6)
+    assert result["capacitance"] == pytest.approx(1 / ((2 * np.pi * carrier) ** 2 * 8.75e-9),
+                                                  rel=1e-9)
+    assert result["q"] == pytest.approx(q, rel=1e-4)
+
+
+def test_tank_at_carrier_matches_the_small_signal_q_at_its_resonance():
+    frequency, yre, yim = detuned_tank(2.5e9)
+    small_signal = loaded_q_and_loop_gain(frequency, yre, yim, 5e-3)
+    result = tank_at_carrier(frequency, yre, yim, 5e-3, 8.75e-9, 2.5e9)
+    assert result["q"] == pytest.approx(small_signal["q"], rel=2e-3)
+
+
+@pytest.mark.parametrize("inductance, carrier, fault", [
+    (0.0, 2.5e9, "tank coil inductance is 0, it must be above 0"),
+    (-8.75e-9, 2.5e9, "tank coil inductance is -8.75e-09, it must be above 0"),
+    (np.nan, 2.5e9, "tank coil inductance is not finite"),
+    ("8.75n", 2.5e9, "tank coil inductance is not a number"),
+    (8.75e-9, 0.0, "carrier frequency is 0, it must be above 0"),
+    (8.75e-9, None, "carrier frequency is not a number"),
+])
+def test_tank_at_carrier_rejects(inductance, carrier, fault):
+    frequency, yre, yim = detuned_tank(2.03e9)
+    with pytest.raises(MeasureError, match=fault):
+        tank_at_carrier(frequency, yre, yim, 5e-3, inductance, carrier)
 
 
 # MILLER VDS AT THE GATE PEAK

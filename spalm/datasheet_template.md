@@ -115,7 +115,7 @@ The terms of the estimate at tt, vtune 0.7 V, in dBc/Hz:
 
 ${phase_noise}
 
-At tt the estimate takes a tank noise factor of ${noise_factor} from .noise, a loaded Q of ${loaded_q} and a tank amplitude of ${amplitude} mV peak differential.
+At tt the estimate takes a tank noise factor of ${noise_factor} from .noise, a loaded Q at the carrier of ${loaded_q} and a tank amplitude of ${amplitude} mV peak differential.
 
 ### Tune path
 
