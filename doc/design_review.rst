@@ -236,7 +236,7 @@ Review of the built IP
 The IP that met every binding row on the extracted core was read as at a
 design review, with short runs beside CI. Its seven cases are what an
 integrator meets next. Every row and bench named under "Covered by" below
-and in the next section was run in the CI run of commit 8125bbe, whose
+and in the next section was run in the CI run of commit 0f78375, whose
 figures the README quotes, except the buffer bench, which no row uses and
 which ran only at the crossings. The crossings ran at commit 8331986,
 whose circuits and benches are those of the CI run.
@@ -389,3 +389,22 @@ work by hand before it started. Its five cases changed the plan.
        starts, and each filtered gate's distance from its operating point
        stated.
      - The wake bench's wake_frequency and powerup_frequency rows.
+
+Review of the modes work
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RM-5
+     - The Leeson term took its capacitance at the small-signal resonance
+       (2.03 GHz), not the carrier (2.49 GHz).
+     - phase_noise 1.1 dB optimistic
+     - The capacitance that resonates the tank coil at the carrier.
+     - A known-answer case with the two apart.

@@ -59,7 +59,7 @@ Inside, the oscillation runs on en and ready. ready comes from an RC timer that 
 
 ## Results
 
-Every figure below is from the CI run of commit 8125bbe (`.ci/run` on a clean clone with an empty HOME, `signoff run` of signoff/spalm.toml and signoff/spalm_core.toml, reports in build/signoff/spalm/ and build/signoff/spalm_core/), unless a row says otherwise. doc/datasheet.md holds the same run's figures as minimum, typical and maximum, with its plots. The core is the extracted layout (Magic, capacitance only, its parallel fingers joined), and the control block, bias, V2I, buffer and coils are schematics, which signoff's report calls "met on the schematic" because they are not drawn.
+Every figure below is from the CI run of commit 0f78375 (`.ci/run` on a clean clone with an empty HOME, `signoff run` of signoff/spalm.toml and signoff/spalm_core.toml, reports in build/signoff/spalm/ and build/signoff/spalm_core/), unless a row says otherwise. doc/datasheet.md holds the same run's figures as minimum, typical and maximum, with its plots. The core is the extracted layout (Magic, capacitance only, its parallel fingers joined), and the control block, bias, V2I, buffer and coils are schematics, which signoff's report calls "met on the schematic" because they are not drawn.
 
 ### Specification rows
 
@@ -75,10 +75,10 @@ Every figure below is from the CI run of commit 8125bbe (`.ci/run` on a clean cl
 | startup, t90 after enable (ns) | at most 50 | 2.08 | 2.28 | 2.14 | met |
 | startup_mismatch, slowest of 20 samples at tt (ns) | at most 50 | 2.30 | | | met |
 | core_startup, the drawn core alone (ns) | at most 50 | 2.09 | 2.32 | 2.11 | met |
-| phase_noise, estimate at 1 MHz, mid-band (dBc/Hz) | at most -105 at tt | -106.9 | | | met |
+| phase_noise, estimate at 1 MHz, mid-band (dBc/Hz) | at most -105 at tt | -105.8 | | | met |
 | model_agreement, model's mid-band frequency error (%) | at most 1.5 | 0.038 | 0.028 | 0.013 | met |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). core_startup is the one row of signoff/spalm_core.toml, which also passes zero DRC errors in the kit's KLayout deck and in Magic and an LVS match in netgen. Of the stretch rows, the 2.40 to 2.60 GHz band is met at every corner and the -110 dBc/Hz phase noise is missed (-106.9 dBc/Hz).
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low). core_startup is the one row of signoff/spalm_core.toml, which also passes zero DRC errors in the kit's KLayout deck and in Magic and an LVS match in netgen. Of the stretch rows, the 2.40 to 2.60 GHz band is met at every corner and the -110 dBc/Hz phase noise is missed (-105.8 dBc/Hz).
 
 ### The project's own rows
 
@@ -107,7 +107,7 @@ These hold the specification's limits in the IP's other modes and in real use. N
 
 The v2i rows are on the schematic of spalm_bias and spalm_v2i (v2i bench), the power-down rows on a transient of the whole IP (modes bench), the wake rows on the wake bench against a run held enabled at vtune 0.7 V, and the flatness row on an AC run of the tune path from the vtune pin to the Miller tail current (flatness bench), with the fast-settle switches open. The margins bench runs the band-end tune points with 15 fF across each coil half, 40 fF from each coil end to vss and 0.5 pF on each output beside its 50 ohm.
 
-The planted faults, each a patch that signoff's faults check applies to a copy of the project, are caught in the same run: a V2I degeneration drawn 1 um long fails v2i_monotonic (0.00 uA at slow_cold), the gate of the power-down switch of the V2I's native followers wired to vss instead of pd leaves the followers drawing current and fails pd_current (212 uA at fast_hot), the fold device's gate wired to the replica's unfiltered diode node fails phase_noise (-98.5 dBc/Hz at tt), and a layout script whose cross-coupling strap misses the gate bars fails lvs in signoff/spalm_core.toml.
+The planted faults, each a patch that signoff's faults check applies to a copy of the project, are caught in the same run: a V2I degeneration drawn 1 um long fails v2i_monotonic (0.00 uA at slow_cold), the gate of the power-down switch of the V2I's native followers wired to vss instead of pd leaves the followers drawing current and fails pd_current (212 uA at fast_hot), the fold device's gate wired to the replica's unfiltered diode node fails phase_noise (-98.3 dBc/Hz at tt), and a layout script whose cross-coupling strap misses the gate bars fails lvs in signoff/spalm_core.toml.
 
 With the reference at 80 and 120 uA, the same bench's figures are stated and judged by the stretch rows real_band_low_wide, real_band_high_wide and real_buffer_swing_wide, which gate nothing:
 
@@ -146,7 +146,7 @@ From the same run's tune bench, extracted core:
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | tank amplitude, peak differential at 0.2 / 0.7 / 1.2 V (mV) | 853 / 804 / 742 | 662 / 645 / 661 | 1051 / 991 / 904 |
-| loaded Q at vtune 0.2 / 1.2 V | 3.50 / 2.05 | 2.61 / 1.40 | 4.84 / 2.96 |
+| loaded Q at the small-signal resonance, vtune 0.2 / 1.2 V | 3.50 / 2.05 | 2.61 / 1.40 | 4.84 / 2.96 |
 | small-signal loop gain at vtune 0.2 / 1.2 V | 3.99 / 3.54 | 3.27 / 3.25 | 4.77 / 3.83 |
 | Miller tail headroom, Vds less Vdsat at the source's trough, smallest (mV) | 121 | 124 | 114 |
 | cross-coupled tail headroom, smallest (mV) | 503 | 307 | 698 |
@@ -168,19 +168,19 @@ The Miller tail runs from 3409 uA at vtune = 0.2 V to 403 uA at 1.2 V at tt.
 
 ### Phase-noise estimate
 
-The model bench (`make noise`) runs .noise of the whole IP at its operating point at vtune = 0.7 V, with the fast-settle switches open, at 10 kHz, 100 kHz, 1 MHz and 10 MHz. The core's term is Leeson's formula with the .noise current across the tank and the loaded Q. The tune path's term is narrow-band FM of the Miller tail current through the Verilog-A model's own tuning gain, at the same corner. The cross-coupled tail current, the buffer tail current and the Miller gate bias with its gate resistors each move the frequency through a sensitivity that the bench measures on the core and buffer alone, fed with bench currents about the operating point. The figure is an estimate, not a periodic noise analysis. From the same run, extracted core, in dBc/Hz at 1 MHz:
+The model bench (`make noise`) runs .noise of the whole IP at its operating point at vtune = 0.7 V, with the fast-settle switches open, at 10 kHz, 100 kHz, 1 MHz and 10 MHz. The core's term is Leeson's formula with the .noise current across the tank and the loaded Q at the carrier. That Q takes the capacitance that resonates the tank coil at the carrier and the loss at the tank's small-signal resonance, which the limiting Miller pair leaves well below the carrier (2.03 against 2.49 GHz at tt, in the same run's admittance sweep). The tune path's term is narrow-band FM of the Miller tail current through the Verilog-A model's own tuning gain, at the same corner. The cross-coupled tail current, the buffer tail current and the Miller gate bias with its gate resistors each move the frequency through a sensitivity that the bench measures on the core and buffer alone, fed with bench currents about the operating point. The figure is an estimate, not a periodic noise analysis. From the same run, extracted core, in dBc/Hz at 1 MHz:
 
 | Term | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| core, Leeson with the loaded Q | -109.1 | -107.3 | -110.9 |
+| core, Leeson with the loaded Q at the carrier | -107.5 | -106.0 | -109.2 |
 | tune path | -111.4 | -108.8 | -113.5 |
 | cross-coupled tail | -120.2 | -117.3 | -164.6 |
 | buffer tail | -132.2 | -134.5 | -128.8 |
 | Miller gate bias | -146.8 | -144.5 | -142.0 |
-| sum (the row is judged at tt) | -106.9 | -104.8 | -108.9 |
+| sum (the row is judged at tt) | -105.8 | -104.0 | -107.8 |
 | bench resistors in the tune path, beside the figure | -119.3 | -116.9 | -121.3 |
 
-At tt the tank's noise factor from .noise is 8.6, and the model's tuning gain is 381 MHz/V against vtune. The terms at the other offsets are in doc/datasheet.md, and the resizing that took the first landing's -88.6 dBc/Hz to about -107 dBc/Hz is in doc/failure_log.rst.
+At tt the tank's noise factor from .noise is 8.6, the loaded Q at the carrier 2.60, and the model's tuning gain is 381 MHz/V against vtune. The terms at the other offsets are in doc/datasheet.md, and the resizing after the first landing's estimate of -88.6 dBc/Hz is in doc/failure_log.rst.
 
 ### Behavioural model
 
@@ -243,11 +243,11 @@ make tune     # installs the Python packages, draws and extracts the core, then 
 make check    # installs, then the pytest cases and the whole sign-off run of both configurations (what .ci/run calls)
 ```
 
-`make model` compiles the Verilog-A model into build/model/spalm.osdi, which every other target needs. `make startup` runs the start-up bench at typical, `make noise` the model bench (model fit, agreement and phase-noise estimate), `make modes` the power-down bench, `make wake` the wake, power-up and enable-step bench, `make margins` the real-use bench with the reference at 90 and 110 uA, `make flatness` the tuning-gain flatness, each at typical, `make core` the drawn core's own start-up bench, `make v2i-sweep` the V2I transfer at the three CI corners, and `make crossings` each block's bench at the crossings (`make -j7 crossings` runs the benches side by side). `make layout` draws the core's GDS under build/layout, `make extract` extracts it and joins its fingers, and `make layout-png` writes doc/spalm_core_layout.png from the same script. `make datasheet RUN="CI run of commit X"` writes doc/datasheet.md and its plots from the sign-off run left in build/signoff. In the CI run of commit 8125bbe, `make check` took 1205 s on this 8-core machine (the whole of `.ci/run`, 1206 s), against an aim of 30 minutes.
+`make model` compiles the Verilog-A model into build/model/spalm.osdi, which every other target needs. `make startup` runs the start-up bench at typical, `make noise` the model bench (model fit, agreement and phase-noise estimate), `make modes` the power-down bench, `make wake` the wake, power-up and enable-step bench, `make margins` the real-use bench with the reference at 90 and 110 uA, `make flatness` the tuning-gain flatness, each at typical, `make core` the drawn core's own start-up bench, `make v2i-sweep` the V2I transfer at the three CI corners, and `make crossings` each block's bench at the crossings (`make -j7 crossings` runs the benches side by side). `make layout` draws the core's GDS under build/layout, `make extract` extracts it and joins its fingers, and `make layout-png` writes doc/spalm_core_layout.png from the same script. `make datasheet RUN="CI run of commit X"` writes doc/datasheet.md and its plots from the sign-off run left in build/signoff. In the CI run of commit 0f78375, `make check` took 1495 s on this 8-core machine (the whole of `.ci/run`, 1498 s), against an aim of 30 minutes.
 
 The tools needed are ngspice 45, the SKY130A kit under $PDK_ROOT, Magic and netgen, OpenVAF, Python 3.11 with numpy, pytest, matplotlib and the klayout module (installed by `make setup`; $PYTHON_EXE is used for the layout where it is set), GNU make and patch (installed by .ci/run), and `signoff`, the project's sign-off command. The specification names numpy and scipy for the measurements; the code needs numpy only, so scipy is not installed.
 
-Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 8125bbe ends in SIGNOFF PASS for signoff/spalm.toml and for signoff/spalm_core.toml. A later CI run, of commit ae445ba on a clean clone with an empty HOME, whose circuits and benches are those of 8125bbe and whose model bench writes the same decks from one shared fragment, printed the same figure on every row, ended in SIGNOFF PASS for both, and took 1279 s for `make check`.
+Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 0f78375, on a clean clone with an empty HOME, ends in SIGNOFF PASS for signoff/spalm.toml and for signoff/spalm_core.toml.
 
 ## Documents
 
