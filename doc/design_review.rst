@@ -236,7 +236,7 @@ Review of the built IP
 The IP that met every binding row on the extracted core was read as at a
 design review, with short runs beside CI. Its seven cases are what an
 integrator meets next. Every row and bench named under "Covered by" below
-and in the next section was run in the CI run of commit 0f78375, whose
+and in the next section was run in the CI run of commit 8125bbe, whose
 figures the README quotes, except the buffer bench, which no row uses and
 which ran only at the crossings. The crossings ran at commit 8331986,
 whose circuits and benches are those of the CI run.
@@ -403,8 +403,8 @@ Review of the modes work
      - Fix
      - Covered by
    * - RM-5
-     - The Leeson term took its capacitance at the small-signal resonance
-       (2.03 GHz), not the carrier (2.49 GHz).
-     - phase_noise 1.1 dB optimistic
+     - The Leeson term took its capacitance at the tank's small-signal
+       resonance, well below the carrier.
+     - an optimistic binding figure
      - The capacitance that resonates the tank coil at the carrier.
      - A known-answer case with the two apart.

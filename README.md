@@ -59,7 +59,7 @@ Inside, the oscillation runs on en and ready. ready comes from an RC timer that 
 
 ## Results
 
-Every figure below is from the CI run of commit 0f78375 (`.ci/run` on a clean clone with an empty HOME, `signoff run` of signoff/spalm.toml and signoff/spalm_core.toml, reports in build/signoff/spalm/ and build/signoff/spalm_core/), unless a row says otherwise. doc/datasheet.md holds the same run's figures as minimum, typical and maximum, with its plots. The core is the extracted layout (Magic, capacitance only, its parallel fingers joined), and the control block, bias, V2I, buffer and coils are schematics, which signoff's report calls "met on the schematic" because they are not drawn.
+Every figure below is from the CI run of commit 8125bbe (`.ci/run` on a clean clone with an empty HOME, `signoff run` of signoff/spalm.toml and signoff/spalm_core.toml, reports in build/signoff/spalm/ and build/signoff/spalm_core/), unless a row says otherwise. The phase-noise figures (the phase_noise row, its stretch row, the estimate's terms, the loaded Q at the carrier and the planted unfiltered fold gate) are from the CI run of commit 0f78375, whose circuits and benches are those of 8125bbe and whose model bench takes the Leeson term's capacitance at the carrier. doc/datasheet.md holds the figures of the CI run of 0f78375 as minimum, typical and maximum, with its plots, and differs from the datasheet of 8125bbe in the phase-noise figures only. The core is the extracted layout (Magic, capacitance only, its parallel fingers joined), and the control block, bias, V2I, buffer and coils are schematics, which signoff's report calls "met on the schematic" because they are not drawn.
 
 ### Specification rows
 
@@ -168,7 +168,7 @@ The Miller tail runs from 3409 uA at vtune = 0.2 V to 403 uA at 1.2 V at tt.
 
 ### Phase-noise estimate
 
-The model bench (`make noise`) runs .noise of the whole IP at its operating point at vtune = 0.7 V, with the fast-settle switches open, at 10 kHz, 100 kHz, 1 MHz and 10 MHz. The core's term is Leeson's formula with the .noise current across the tank and the loaded Q at the carrier. That Q takes the capacitance that resonates the tank coil at the carrier and the loss at the tank's small-signal resonance, which the limiting Miller pair leaves well below the carrier (2.03 against 2.49 GHz at tt, in the same run's admittance sweep). The tune path's term is narrow-band FM of the Miller tail current through the Verilog-A model's own tuning gain, at the same corner. The cross-coupled tail current, the buffer tail current and the Miller gate bias with its gate resistors each move the frequency through a sensitivity that the bench measures on the core and buffer alone, fed with bench currents about the operating point. The figure is an estimate, not a periodic noise analysis. From the same run, extracted core, in dBc/Hz at 1 MHz:
+The model bench (`make noise`) runs .noise of the whole IP at its operating point at vtune = 0.7 V, with the fast-settle switches open, at 10 kHz, 100 kHz, 1 MHz and 10 MHz. The core's term is Leeson's formula with the .noise current across the tank and the loaded Q at the carrier. That Q takes the capacitance that resonates the tank coil at the carrier and the loss at the tank's small-signal resonance, which the limiting Miller pair leaves well below the carrier (2.03 against 2.49 GHz at tt, in the admittance sweep of the CI run of 0f78375). The tune path's term is narrow-band FM of the Miller tail current through the Verilog-A model's own tuning gain, at the same corner. The cross-coupled tail current, the buffer tail current and the Miller gate bias with its gate resistors each move the frequency through a sensitivity that the bench measures on the core and buffer alone, fed with bench currents about the operating point. The figure is an estimate, not a periodic noise analysis. From the CI run of 0f78375, extracted core, in dBc/Hz at 1 MHz:
 
 | Term | tt | slow_cold | fast_hot |
 |---|---|---|---|
